@@ -1,0 +1,104 @@
+"""Build every view of the named cells (default: all) into a build folder.
+
+    python -m afkeep.build [--out build] [CELL ...]
+
+Everything is generated in memory first, so a bad cell name or description stops
+the run before any file is written.
+"""
+
+import argparse
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+from . import cells as library
+from . import circuit as circuits
+from . import template as t
+from .layout.canvas import Canvas
+from .layout.frame import draw_frame
+from .views import lef, numbers, spice, verilog
+
+LEF_CLASS = {"afkeep_tap_1": "CORE WELLTAP", "afkeep_fill_1": "CORE SPACER", "afkeep_fill_2": "CORE SPACER",
+             "afkeep_fill_4": "CORE SPACER"}
+
+
+class BuildError(Exception):
+    pass
+
+
+def draw(cell, circuit):
+    canvas = Canvas(cell.name)
+    canvas.width = round(cell.sites * t.SITE_WIDTH, 3)
+    draw_frame(canvas, canvas.width, pmos=cell.pmos, bars=cell.bars)
+    cell.draw(canvas, circuit)
+    return canvas
+
+
+def generate(names):
+    """{relative path: text or Canvas} for the named cells."""
+    try:
+        chosen = [library.get(name) for name in names]
+    except library.UnknownCell as error:
+        raise BuildError(str(error)) from None
+    files, canvases = {}, []
+    for cell in chosen:
+        try:
+            circuit = circuits.parse(cell.name, cell.description)
+        except circuits.DescriptionError as error:
+            raise BuildError(f"bad circuit description: {error}") from None
+        try:
+            canvas = draw(cell, circuit)
+        except ValueError as error:
+            raise BuildError(f"{cell.name}: layout: {error}") from None
+        canvases.append((canvas, circuit.ports))
+        files[f"gds/{cell.name}.gds"] = canvas
+        files[f"cells/{cell.name}.spice"] = spice.subckt(circuit, cell.source)
+    try:
+        macros = [lef.macro(canvas, LEF_CLASS.get(canvas.name, "CORE"), ports) for canvas, ports in canvases]
+    except ValueError as error:
+        raise BuildError(f"LEF: {error}") from None
+    files["lef/afkeep.lef"] = lef.library(macros)
+    files["verilog/afkeep.v"] = verilog.library(chosen)
+    files["doc/template_numbers.rst"] = numbers.table()
+    return files
+
+
+def write(files, out):
+    out = Path(out)
+    staged = []
+    try:
+        for relative, content in files.items():
+            target = out / relative
+            target.parent.mkdir(parents=True, exist_ok=True)
+            handle, temporary = tempfile.mkstemp(dir=target.parent, prefix=".", suffix=target.suffix)
+            os.close(handle)
+            staged.append((temporary, target))
+            if isinstance(content, Canvas):
+                content.write(temporary)
+            else:
+                Path(temporary).write_text(content)
+    except BaseException:
+        for temporary, _ in staged:
+            Path(temporary).unlink(missing_ok=True)
+        raise
+    for temporary, target in staged:
+        os.replace(temporary, target)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m afkeep.build", description="Build the Afkeep views.")
+    parser.add_argument("--out", default="build")
+    parser.add_argument("cells", nargs="*")
+    arguments = parser.parse_args(argv)
+    try:
+        files = generate(arguments.cells or list(library.CELLS))
+    except BuildError as error:
+        print(f"afkeep.build: {error}", file=sys.stderr)
+        return 2
+    write(files, arguments.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,425 @@
+"""A maze router for the wiring inside a cell, on Metal1 and Metal2.
+
+Every Metal1 and Metal2 box already drawn carries its net. Each net is routed in
+turn on a grid, with each wire's centre kept far enough from the boxes of other
+nets that the kit's width and spacing rules hold, and with Via1 wherever the
+route changes layer. A net's boxes that already touch form one terminal.
+"""
+
+import heapq
+import itertools
+import math
+
+import klayout.db as db
+import numpy as np
+
+from . import route, tech
+
+PITCH = 0.04
+THIN = 0.30
+LAYERS = ("Metal1", "Metal2")
+WIDTH = {"Metal1": tech.METAL1_WIDTH, "Metal2": tech.METAL2_WIDTH}
+SPACE = {"Metal1": tech.METAL1_SPACE, "Metal2": tech.METAL2_SPACE}
+# wires beside metal wider than these keep the larger spacing of rules M1.e and M2.e
+WIDE = {"Metal1": (0.3, 0.22), "Metal2": (0.39, 0.24)}
+VIA_HALF = tech.VIA1 / 2
+PAD = {  # half sizes (x, y) of the via pads, end caps along y ("v") or x ("h")
+    ("Metal1", "v"): (VIA_HALF + tech.METAL1_ENCLOSES_VIA1, VIA_HALF + tech.METAL1_ENDCAP_VIA1),
+    ("Metal1", "h"): (VIA_HALF + tech.METAL1_ENDCAP_VIA1, VIA_HALF + tech.METAL1_ENCLOSES_VIA1),
+    ("Metal2", "v"): (VIA_HALF + tech.METAL2_ENCLOSES_VIA1, VIA_HALF + tech.METAL2_ENDCAP_VIA1),
+    ("Metal2", "h"): (VIA_HALF + tech.METAL2_ENDCAP_VIA1, VIA_HALF + tech.METAL2_ENCLOSES_VIA1),
+}
+VIA_COST = 1.5
+TURN_COST = 0.4
+DEBUG = False
+EDGE_MARGIN = {"Metal1": tech.METAL1_SPACE / 2, "Metal2": tech.METAL2_SPACE / 2}
+
+
+class RoutingError(ValueError):
+    pass
+
+
+class Router:
+    def __init__(self, canvas, width, height, keepouts=(), costly=(), directions=None):
+        """keepouts: (layer, x0, y0, x1, y1) areas where no new wire or via may go.
+        costly: (layer, x0, y0, x1, y1, factor) areas where wire length costs that many times more."""
+        self.canvas = canvas
+        self.width, self.height = width, height
+        xs = set(np.round(np.arange(0, width + 1e-9, PITCH), 3))
+        ys = set(np.round(np.arange(0, height + 1e-9, PITCH), 3))
+        # the axes of narrow boxes, so that routes meet stubs and pads on their centre lines
+        for _, _, left, bottom, right, top in canvas.metal:
+            if right - left <= THIN:
+                xs.add(round((left + right) / 2, 3))
+            if top - bottom <= THIN:
+                ys.add(round((bottom + top) / 2, 3))
+        self.xs = np.array(sorted(value for value in xs if 0 <= value <= width))
+        self.ys = np.array(sorted(value for value in ys if 0 <= value <= height))
+        self.keepouts = list(keepouts)
+        self.directions = directions or {}
+        self.factor = {layer: np.ones((len(self.xs), len(self.ys))) for layer in LAYERS}
+        for layer, x0, y0, x1, y1, factor in costly:
+            self.factor[layer][self._cells(x0, y0, x1, y1)] = factor
+        self.vias = []  # (net, x, y, metal1 pad, metal2 pad) of the vias planned so far
+        self.wires = []  # (net, layer, points) planned so far
+        self.planned = []  # (net, layer, left, bottom, right, top) of the planned metal
+        self.pins = []  # (net, left, bottom, right, top) of each pin access point
+
+    def _cells(self, x0, y0, x1, y1):
+        """Index ranges of grid nodes strictly inside a box."""
+        i0 = int(np.searchsorted(self.xs, x0 + 1e-6))
+        i1 = int(np.searchsorted(self.xs, x1 - 1e-6, side="right"))
+        j0 = int(np.searchsorted(self.ys, y0 + 1e-6))
+        j1 = int(np.searchsorted(self.ys, y1 - 1e-6, side="right"))
+        return slice(i0, i1), slice(j0, j1)
+
+    def _blocked(self, net, layer, half_x, half_y):
+        """Nodes where a rectangle of these half sizes, centred there, would come too close to another net."""
+        blocked = np.zeros((len(self.xs), len(self.ys)), dtype=bool)
+        margin = EDGE_MARGIN[layer]
+        blocked[self.xs < margin + half_x, :] = True
+        blocked[self.xs > self.width - margin - half_x, :] = True
+        if layer == "Metal2":
+            blocked[:, self.ys < margin + half_y] = True
+            blocked[:, self.ys > self.height - margin - half_y] = True
+        threshold, wide_space = WIDE[layer]
+        for owner, box_layer, left, bottom, right, top in self.canvas.metal + self.planned:
+            if box_layer != layer or (owner == net and owner is not None):
+                continue
+            wide = min(right - left, top - bottom) >= threshold or left <= 1e-6 or right >= self.width - 1e-6
+            space = wide_space if wide else SPACE[layer]
+            blocked[self._cells(left - space - half_x, bottom - space - half_y,
+                                right + space + half_x, top + space + half_y)] = True
+        for keep_layer, x0, y0, x1, y1 in self.keepouts:
+            if keep_layer == layer:
+                blocked[self._cells(x0 - half_x, y0 - half_y, x1 + half_x, y1 + half_y)] = True
+        return blocked
+
+    def _terminals(self, net):
+        """Groups of touching boxes of the net, each as a list of (layer, box)."""
+        boxes = [(layer, (left, bottom, right, top)) for owner, layer, left, bottom, right, top
+                 in self.canvas.metal + self.planned if owner == net]
+        if not boxes:
+            raise RoutingError(f"{self.canvas.name}: net {net} has no terminal to route")
+        group = list(range(len(boxes)))
+
+        def find(index):
+            while group[index] != index:
+                group[index] = group[group[index]]
+                index = group[index]
+            return index
+
+        for a, b in itertools.combinations(range(len(boxes)), 2):
+            (layer_a, box_a), (layer_b, box_b) = boxes[a], boxes[b]
+            if layer_a == layer_b and box_a[0] <= box_b[2] and box_b[0] <= box_a[2] and box_a[1] <= box_b[3] \
+                    and box_b[1] <= box_a[3]:
+                group[find(a)] = find(b)
+        found = {}
+        for index, item in enumerate(boxes):
+            found.setdefault(find(index), []).append(item)
+        return list(found.values())
+
+    def route(self, net, access=None):
+        """Route a net; access = (tracks, bottom, top, count) adds count pin access points on distinct tracks."""
+        terminals = self._terminals(net)
+        if len(terminals) < 2 and not access:
+            return
+        free, via_ok = {}, {}
+        for layer in LAYERS:
+            half = WIDTH[layer] / 2
+            free[layer] = ~self._blocked(net, layer, half, half)
+        orientation = {}
+        for layer in LAYERS:
+            for kind in "vh":
+                orientation[(layer, kind)] = ~self._blocked(net, layer, *PAD[(layer, kind)])
+        spaced = np.ones((len(self.xs), len(self.ys)), dtype=bool)
+        reach = tech.VIA1 + tech.VIA1_SPACE
+        for _, x, y, _, _ in self.vias:
+            spaced[self._cells(x - reach, y - reach, x + reach, y + reach)] = False
+        via_ok = spaced & free["Metal1"] & free["Metal2"] & \
+            (orientation[("Metal1", "v")] | orientation[("Metal1", "h")]) & \
+            (orientation[("Metal2", "v")] | orientation[("Metal2", "h")])
+
+        def nodes(group):
+            found = set()
+            for layer, (left, bottom, right, top) in group:
+                index = LAYERS.index(layer)
+                xs, ys = self._cells(left, bottom, right, top)
+                if right - left <= THIN:
+                    xs = self._axis_index(self.xs, (left + right) / 2)
+                if top - bottom <= THIN:
+                    ys = self._axis_index(self.ys, (bottom + top) / 2)
+                for i in range(xs.start, xs.stop):
+                    for j in range(ys.start, ys.stop):
+                        if free[layer][i, j]:
+                            found.add((index, i, j))
+            return found
+
+        tree = nodes(terminals[0])
+        if not tree:
+            raise RoutingError(f"{self.canvas.name}: no free grid point on the first terminal of {net}")
+        remaining = [nodes(group) for group in terminals[1:]]
+        for position, group in enumerate(remaining):
+            if not group:
+                raise RoutingError(f"{self.canvas.name}: no free grid point on terminal {position + 2} of {net}")
+        while remaining:
+            targets = set().union(*remaining)
+            try:
+                path = self._search(tree, targets, free, via_ok, net)
+            except RoutingError:
+                raise RoutingError(f"{self.canvas.name}: net {net} could not join {len(remaining)} of its terminals "
+                                   f"to the rest, first near {self._near(remaining[0])}") from None
+            end = path[-1]
+            for group in [group for group in remaining if end in group]:
+                remaining.remove(group)
+                tree |= group
+            tree |= set(path)
+            self._draw(path, net, orientation)
+        if access:
+            self._access(net, tree, free, orientation, spaced, *access)
+
+    def _access(self, net, tree, free, orientation, spaced, tracks, bottom, top, count):
+        """Extend the net on Metal1 to points where a router can land a Via1 on a track, and keep Metal2 clear there."""
+        metal1_only = {"Metal1": free["Metal1"], "Metal2": np.zeros_like(free["Metal2"])}
+        no_via = np.zeros_like(spaced)
+        landing = spaced & (orientation[("Metal1", "v")] | orientation[("Metal1", "h")]) & orientation[("Metal2", "v")]
+        used = []
+        for _ in range(count):
+            targets = set()
+            for track in tracks:
+                if any(abs(track - other) < 0.3 for other in used):
+                    continue
+                i = int(np.argmin(np.abs(self.xs - track)))
+                if abs(self.xs[i] - track) > 1e-6:
+                    continue
+                for j in np.nonzero((self.ys >= bottom) & (self.ys <= top) & landing[i, :])[0]:
+                    targets.add((0, i, int(j)))
+            if not targets:
+                raise RoutingError(f"{self.canvas.name}: net {net} has no free pin access point")
+            try:
+                path = self._search({node for node in tree if node[0] == 0}, targets, metal1_only, no_via, net)
+            except RoutingError:
+                raise RoutingError(f"{self.canvas.name}: net {net} could not reach a pin access point") from None
+            self._draw(path, net, orientation)
+            tree |= set(path)
+            _, i, j = path[-1]
+            x, y = float(self.xs[i]), float(self.ys[j])
+            used.append(x)
+            kind = "v" if orientation[("Metal1", "v")][i, j] else "h"
+            half_x, half_y = PAD[("Metal1", kind)]
+            self.planned.append((net, "Metal1", x - half_x, y - half_y, x + half_x, y + half_y))
+            self.pins.append((net, x - half_x, y - half_y, x + half_x, y + half_y))
+            half_x, half_y = PAD[("Metal2", "v")]
+            reach = SPACE["Metal2"]
+            self.keepouts.append(("Metal2", x - half_x - reach, y - half_y - reach, x + half_x + reach,
+                                  y + half_y + reach))
+
+    def _search(self, sources, targets, free, via_ok, net):
+        target_x = np.array([self.xs[i] for _, i, _ in targets])
+        target_y = np.array([self.ys[j] for _, _, j in targets])
+
+        def estimate(i, j):
+            return float(np.min(np.abs(target_x - self.xs[i]) + np.abs(target_y - self.ys[j])))
+
+        best = {}
+        queue = []
+        counter = itertools.count()
+        for node in sources:
+            state = (*node, 2)
+            best[state] = 0.0
+            heapq.heappush(queue, (estimate(node[1], node[2]), next(counter), 0.0, state, None))
+        came = {}
+        while queue:
+            _, _, cost, state, parent = heapq.heappop(queue)
+            if state in came:
+                continue
+            came[state] = parent
+            layer, i, j, direction = state
+            if (layer, i, j) in targets:
+                path, current = [], state
+                while current is not None:
+                    path.append(current[:3])
+                    current = came[current]
+                return path[::-1]
+            steps = [(1, 0, 0), (-1, 0, 0), (0, 1, 1), (0, -1, 1)]
+            for di, dj, axis in steps:
+                ni, nj = i + di, j + dj
+                if not (0 <= ni < len(self.xs) and 0 <= nj < len(self.ys)) or not free[LAYERS[layer]][ni, nj]:
+                    continue
+                step = (abs(self.xs[ni] - self.xs[i]) + abs(self.ys[nj] - self.ys[j])) * \
+                    self.factor[LAYERS[layer]][ni, nj]
+                turn = TURN_COST if direction not in (2, axis) else 0.0
+                self._push(queue, counter, best, came, (layer, ni, nj, axis), cost + step + turn, state,
+                           estimate(ni, nj))
+            if via_ok[i, j]:
+                self._push(queue, counter, best, came, (1 - layer, i, j, 2), cost + VIA_COST, state, estimate(i, j))
+        raise RoutingError(f"{self.canvas.name}: net {net} could not be routed")
+
+    @staticmethod
+    def _axis_index(values, centre):
+        index = int(np.argmin(np.abs(values - centre)))
+        return slice(index, index + 1) if abs(values[index] - centre) < 1e-6 else slice(0, 0)
+
+    def _near(self, group):
+        _, i, j = min(group)
+        return f"({self.xs[i]:.2f}, {self.ys[j]:.2f})"
+
+    @staticmethod
+    def _push(queue, counter, best, came, state, cost, parent, guess):
+        if state in came or best.get(state, math.inf) <= cost:
+            return
+        best[state] = cost
+        heapq.heappush(queue, (cost + guess, next(counter), cost, state, parent))
+
+    def _draw(self, path, net, orientation):
+        runs, current = [], [path[0]]
+        for node in path[1:]:
+            if node[0] == current[-1][0]:
+                current.append(node)
+            else:
+                runs.append(current)
+                current = [node]
+        runs.append(current)
+        for run in runs:
+            layer = LAYERS[run[0][0]]
+            points = [(float(self.xs[i]), float(self.ys[j])) for _, i, j in run]
+            corners = [points[0]]
+            for a, b, c in zip(points, points[1:], points[2:]):
+                if (a[0] == b[0]) != (b[0] == c[0]):
+                    corners.append(b)
+            if len(points) > 1:
+                corners.append(points[-1])
+            if len(corners) == 1:
+                continue
+            self.wires.append((net, layer, corners))
+            half = WIDTH[layer] / 2
+            for (xa, ya), (xb, yb) in zip(corners, corners[1:]):
+                self.planned.append((net, layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half,
+                                     max(ya, yb) + half))
+        for first, second in zip(runs, runs[1:]):
+            _, i, j = first[-1]
+            x, y = float(self.xs[i]), float(self.ys[j])
+            kinds = []
+            for layer_index, run in ((0, first if first[0][0] == 0 else second), (1, first if first[0][0] == 1 else second)):
+                layer = LAYERS[layer_index]
+                along = _axis(run, (layer_index, i, j))
+                preferred = "v" if along == 1 else "h"
+                other = "h" if preferred == "v" else "v"
+                kinds.append(preferred if orientation[(layer, preferred)][i, j] else other)
+            self.vias.append((net, x, y, kinds[0], kinds[1]))
+            for layer, kind in zip(LAYERS, kinds):
+                half_x, half_y = PAD[(layer, kind)]
+                self.planned.append((net, layer, x - half_x, y - half_y, x + half_x, y + half_y))
+
+    def commit(self):
+        """Draw what was planned, then close each net's notches and grow its islands to the minimum area."""
+        for net, layer, points in self.wires:
+            self.canvas.wire(layer, points, WIDTH[layer], net=net)
+        for net, x, y, metal1, metal2 in self.vias:
+            route.via(self.canvas, x, y, metal1, metal2, net=net)
+        for net, left, bottom, right, top in self.pins:
+            self.canvas.pin(net, "Metal1", left, bottom, right, top, direction=self.directions.get(net, "INPUT"))
+        routed = {net for net, _, _ in self.wires} | {net for net, *_ in self.vias}
+        for layer in LAYERS:
+            for net in sorted(routed):
+                self._close(net, layer)
+                self._grow(net, layer)
+
+    def _region(self, net, layer):
+        scale = 1 / tech.DBU
+        region = db.Region()
+        for owner, box_layer, left, bottom, right, top in self.canvas.metal:
+            if owner == net and box_layer == layer:
+                region.insert(db.Box(round(left * scale), round(bottom * scale), round(right * scale), round(top * scale)))
+        return region.merged()
+
+    def _add(self, net, layer, region):
+        for polygon in region.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
+            box = polygon.bbox()
+            self.canvas.box(layer, box.left * tech.DBU, box.bottom * tech.DBU, box.right * tech.DBU, box.top * tech.DBU,
+                            net=net)
+
+    def _close(self, net, layer):
+        """Fill gaps narrower than the spacing between pieces of one net."""
+        region = self._region(net, layer)
+        reach = round(SPACE[layer] / 2 / tech.DBU)
+        self._add(net, layer, region.sized(reach, reach, 2).sized(-reach, -reach, 2) - region)
+
+    def _grow(self, net, layer):
+        """Lengthen pieces below the minimum area along their longer side, where that stays clear of other nets."""
+        least = {"Metal1": tech.METAL1_AREA, "Metal2": tech.METAL2_AREA}[layer] / tech.DBU ** 2
+        others = db.Region()
+        for owner, box_layer, left, bottom, right, top in self.canvas.metal:
+            if owner != net and box_layer == layer:
+                others.insert(db.Box(round(left / tech.DBU), round(bottom / tech.DBU), round(right / tech.DBU),
+                                     round(top / tech.DBU)))
+        space = round(SPACE[layer] / tech.DBU)
+        for polygon in self._region(net, layer).each():
+            if polygon.area() >= least:
+                continue
+            grown = None
+            for trial in _candidates(polygon.bbox(), least - polygon.area()):
+                if others.interacting(db.Region(trial).sized(space - 1)).is_empty():
+                    grown = trial
+                    break
+            if grown is None:
+                raise RoutingError(f"{self.canvas.name}: a piece of {net} on {layer} at {polygon.bbox()} is below the minimum area")
+            self._add(net, layer, db.Region(grown) - db.Region(polygon))
+
+
+def route_all(canvas, width, height, nets, keepouts=(), costly=(), attempts=8, pins=None, directions=None):
+    """Route the nets in order; where one fails, start again with it first. Returns the order that worked.
+
+    pins maps a net to the (tracks, bottom, top, count) of the pin access points that it needs.
+    """
+    pins = pins or {}
+    order = list(nets)
+    failures = []
+    router = None
+    for _ in range(attempts):
+        router = Router(canvas, width, height, keepouts, costly, directions)
+        try:
+            for net in order:
+                router.route(net, pins.get(net))
+        except RoutingError as error:
+            failures.append(str(error))
+            failed = next(net for net in order if f"net {net} " in str(error))
+            order.remove(failed)
+            order.insert(0, failed)
+            continue
+        router.commit()
+        if order != list(nets):
+            print(f"{canvas.name}: routed in the order {' '.join(order)}")
+        return order
+    if DEBUG:
+        router.commit()
+    raise RoutingError(f"{canvas.name}: no order of {len(order)} nets routed in {attempts} attempts; last: {failures[-1]}")
+
+
+def _candidates(box, missing):
+    """Boxes that contain box and add at least the missing area, on a 5 nm grid: lengthened, widened, squared."""
+    def up(value):
+        return math.ceil(value / 5) * 5
+
+    found = []
+    for length, other in ((box.height(), box.width()), (box.width(), box.height())):
+        need = up(missing / other)
+        vertical = length == box.height()
+        for low, high in ((need, 0), (0, need), (up(need / 2), up(need / 2))):
+            found.append(db.Box(box.left, box.bottom - low, box.right, box.top + high) if vertical
+                         else db.Box(box.left - low, box.bottom, box.right + high, box.top))
+    side = up(math.sqrt(box.area() + missing))
+    if side >= max(box.width(), box.height()):
+        for x0 in (box.left, box.right - side):
+            for y0 in (box.bottom, box.top - side):
+                found.append(db.Box(x0, y0, x0 + side, y0 + side))
+    return found
+
+
+def _axis(run, node):
+    """1 where the run leaves or enters node vertically, 0 horizontally, 1 for a run of one node."""
+    index = run.index(node)
+    neighbour = run[index - 1] if index > 0 else (run[index + 1] if index + 1 < len(run) else None)
+    if neighbour is None:
+        return 1
+    return 1 if neighbour[1] == node[1] else 0

@@ -1,0 +1,129 @@
+Design review
+=============
+
+The architecture was reviewed before design work by readers who had only the
+specification and the plan, and read a second time afterwards. A second review
+of the plan was filed later as three cases (R1 to R3). Each finding is kept here
+with the test or run that covers it. Where that test does not exist yet, the
+row says so, and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - L1
+     - Held inputs fight the precharge, so outputs at ss miss the 10 % band of
+       signoff's logic check and the XOR rail-swap fault can never fail it.
+     - serious
+     - Lockout PMOS in every precharge path, so held inputs give a static
+       differential gate.
+     - signoff logic check of ``afkeep_and2dr_1`` at tt and ss. The XOR
+       rail-swap fault does not exist yet (the XOR is not built).
+   * - L2
+     - Idle cells float after precharge and emit spurious pulses after about
+       1.2 us at fs and 125 C.
+     - serious
+     - Weak restorer PMOS behind the lockout holds both dynamic nodes while
+       the inputs are idle.
+     - Not yet tested: the idle standby row and the adder's idle case are
+       pending.
+   * - L3
+     - The dropped-keeper fault, planted at tt and ss only, cannot fail.
+     - serious
+     - The fault removes the keeper of X, is declared in the hardening
+       configuration with fs among its corners, and the evaluation hold runs
+       every input code.
+     - Not yet built: hardening configuration, evaluation hold and the fault
+       are pending.
+   * - L4
+     - A low pulse-width bias locks the pipeline or widens pulses past the
+       wave spacing.
+     - serious
+     - The pulse generator gates A with its own delayed inverse, and VPW is
+       specified from 0.6 V to VDD.
+     - Not yet built: the pulse generator and its bench rows are pending.
+       ``chain8`` covers the width after eight stages for ``afkeep_and2dr_1``.
+   * - L5
+     - Damaged copies can pass the hardening deck when a neighbouring tap
+       closes the ring again or only a drain's Activ is moved.
+     - minor
+     - Delete a piece of the middle strip, run rule H2 on each cell alone, and
+       move the drain with its contacts and Metal1.
+     - Not yet built: the deck and its two faults are pending.
+   * - B1
+     - The critical-charge search does not fit in CI at three corners.
+     - serious
+     - Rows run at ss and 125 C only, each node's bisection runs in one ngspice
+       process, and the second bench runs on one node per cell.
+     - Not yet built: pending.
+   * - B2
+     - The adder configuration names too few corners and too many vectors.
+     - serious
+     - Corners tt, ss and ff_cold, 16 waves plus the idle case in CI, larger
+       sets in ``make vectors``.
+     - Not yet built: pending.
+   * - B3
+     - A C dV / I retention bench gives a finite time where the transient never
+       trips.
+     - serious
+     - Both benches are compared on the keeperless copy, and on the real cell
+       the second bench compares keeper on-current with pulldown off-current.
+     - Not yet built: pending.
+   * - B4
+     - The delay-spread study has no arrival orders for four-input cells.
+     - minor
+     - All 256 pairs of consecutive codes, with each input leading by 20 ps.
+     - Not yet built: pending.
+   * - O1
+     - The launch width window was too narrow at ss.
+     - serious
+     - The lockout removes the upper bound; the lower bound is a bench row of
+       the pulse generator at a launch input.
+     - Not yet built: pending with the pulse generator.
+   * - O2
+     - Sizing for held inputs broke the stage condition.
+     - serious
+     - The lockout, as for L1, so that no sizing serves both.
+     - ``chain8`` at tt and ss in ``signoff/afkeep.toml``; fs is pending with
+       the hardening configuration.
+   * - O3
+     - A change of D while REQ is high fires both rails of the launch cell.
+     - serious
+     - D is held from its setup before the rising edge of REQ to its hold
+       after the falling edge, as in an AND clock gate.
+     - Not yet built: the launch cell, its hold arc and its bench are pending.
+   * - O4
+     - Three corners of the adder do not fit its budget.
+     - serious
+     - The 16-wave CI set.
+     - Not yet built: pending.
+   * - O5
+     - Tie cells had no role, edge-bar Metal1 leaves no room for a via on the
+       first and last track, and the flow would buffer VPW.
+     - minor
+     - Carry in with P = 0 from a tie-held launch cell, pins on inner tracks
+       only, and port buffering off with VPW as a special net.
+     - The pin rule is drawn into ``afkeep_inv_1`` and ``afkeep_and2dr_1``.
+       The adder and its flow are pending.
+   * - S1, R1
+     - D of the launch cell changes while REQ is high.
+     - serious
+     - As O3.
+     - As O3, not yet built.
+   * - S2, R2
+     - No critical charge is measured on a dynamic node that has fired.
+     - serious
+     - A third strike state just after the node's own rail fired, both
+       polarities, upset judged at the next stage.
+     - Not yet built: the critical-charge rows are pending.
+   * - S3, R3
+     - The sampling latch's storage nodes get no critical charge.
+     - serious
+     - The latch joins the hardening configuration, struck while holding 0
+       and 1, and its nodes are a pair for rule H1.
+     - Not yet built: the latch and its rows are pending.
