@@ -13,7 +13,8 @@ def test_unknown_cell_stops_before_writing(tmp_path, capsys):
 
 
 def test_garbled_description_stops_before_writing(tmp_path, capsys, monkeypatch):
-    garbled = dataclasses.replace(cells.CELLS["afkeep_inv_1"], description="ports A Y VDD VSS\nMN Y A VSS nmos w=0.74\nMP Y A VDD\n")
+    text = "ports A Y VDD VSS\nMN Y A VSS nmos w=0.74\nMP Y A VDD\n"
+    garbled = dataclasses.replace(cells.CELLS["afkeep_inv_1"], description=text)
     monkeypatch.setitem(cells.CELLS, "afkeep_inv_1", garbled)
     out = tmp_path / "build"
     assert build.main(["--out", str(out), "afkeep_tap_1", "afkeep_inv_1"]) == 2

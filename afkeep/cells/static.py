@@ -31,7 +31,7 @@ def draw_inv(canvas, circuit):
     via = 0.105
     a_y = 2.31
     canvas.pin("A", "Metal1", pad_x - half, rows.gate_pad_y("nmos"), pad_x + half, rows.gate_pad_y("pmos"))
-    canvas.pin("A", "Metal1", 0.72 - 0.145, a_y - via, pad_x + half, a_y + via)
+    canvas.pin("A", "Metal1", 0.72 - 0.145, a_y - via, pad_x + via, a_y + via)
 
     # Y runs up the drain column and reaches track 1.20 below the PMOS source contact
     y_branch = 3.50
@@ -39,3 +39,5 @@ def draw_inv(canvas, circuit):
     high = pmos.regions[-1].contacts[1] + tech.METAL1_ENDCAP
     canvas.pin("Y", "Metal1", drain - half, low, drain + half, high, direction="OUTPUT")
     canvas.pin("Y", "Metal1", pad_x - 0.145, y_branch - via, drain + half, y_branch + via, direction="OUTPUT")
+    # the drain column lies on track 1.68 and is widened there for a via
+    canvas.pin("Y", "Metal1", drain - via, 2.0, drain + via, 2.8, direction="OUTPUT")

@@ -25,7 +25,6 @@ class Canvas:
         self.layers = {key: self.layout.layer(*number) for key, number in tech.LAYERS.items()}
         self.pins = {}
         self.metal = []  # (net, layer, left, bottom, right, top) of every Metal1 and Metal2 box, for the router
-        self.net = None
 
     def box(self, layer, x0, y0, x1, y1, net=None):
         left, right = sorted((dbu(x0), dbu(x1)))
@@ -34,13 +33,7 @@ class Canvas:
             raise ValueError(f"{self.name}: empty {layer} box at ({x0}, {y0}, {x1}, {y1})")
         self.cell.shapes(self.layers[layer]).insert(db.Box(left, bottom, right, top))
         if layer in ("Metal1", "Metal2"):
-            owner = net or self.net
-            self.metal.append((owner, layer, left * tech.DBU, bottom * tech.DBU, right * tech.DBU, top * tech.DBU))
-
-    def contact_row(self, x0, x1, y):
-        """Contacts centred on y, spread evenly between x0 and x1 (the outer edges of the end contacts)."""
-        for x in spread(x0, x1):
-            self.box("Cont", x, y - tech.CONT / 2, x + tech.CONT, y + tech.CONT / 2)
+            self.metal.append((net, layer, left * tech.DBU, bottom * tech.DBU, right * tech.DBU, top * tech.DBU))
 
     def contact_column(self, x, y0, y1):
         """Contacts centred on x between y0 and y1; returns the (bottom, top) that they cover."""
@@ -56,14 +49,6 @@ class Canvas:
         self.box("GatPoly", x - pad, y - pad, x + pad, y + pad)
         self.box("Cont", x - half, y - half, x + half, y + half)
         self.box("Metal1", x - half, y - half - tech.METAL1_ENDCAP, x + half, y + half + tech.METAL1_ENDCAP, net=net)
-
-    def via1(self, x, y):
-        """A Via1 with Metal1 and Metal2 end caps along y, as a vertical Metal2 wire wants them."""
-        half = tech.VIA1 / 2
-        side, cap = half + tech.METAL1_ENCLOSES_VIA1, half + tech.METAL1_ENDCAP_VIA1
-        self.box("Via1", x - half, y - half, x + half, y + half)
-        self.box("Metal1", x - side, y - cap, x + side, y + cap)
-        self.box("Metal2", x - half - tech.METAL2_ENCLOSES_VIA1, y - cap, x + half + tech.METAL2_ENCLOSES_VIA1, y + cap)
 
     def wire(self, layer, points, width, net=None):
         """A Manhattan path of rectangles; each segment is extended by half the width at both ends."""

@@ -31,7 +31,6 @@ PAD = {  # half sizes (x, y) of the via pads, end caps along y ("v") or x ("h")
 }
 VIA_COST = 1.5
 TURN_COST = 0.4
-DEBUG = False
 EDGE_MARGIN = {"Metal1": tech.METAL1_SPACE / 2, "Metal2": tech.METAL2_SPACE / 2}
 
 
@@ -179,10 +178,11 @@ class Router:
             self._access(net, tree, free, orientation, spaced, *access)
 
     def _access(self, net, tree, free, orientation, spaced, tracks, bottom, top, count):
-        """Extend the net on Metal1 to points where a router can land a Via1 on a track, and keep Metal2 clear there."""
+        """Extend the net on Metal1 to points where a Via1 can land on a track, and keep Metal2 clear there."""
         metal1_only = {"Metal1": free["Metal1"], "Metal2": np.zeros_like(free["Metal2"])}
         no_via = np.zeros_like(spaced)
-        landing = spaced & (orientation[("Metal1", "v")] | orientation[("Metal1", "h")]) & orientation[("Metal2", "v")]
+        landing = spaced & orientation[("Metal2", "v")] & \
+            (orientation[("Metal1", "v")] | orientation[("Metal1", "h")])
         used = []
         for _ in range(count):
             targets = set()
@@ -300,7 +300,8 @@ class Router:
             _, i, j = first[-1]
             x, y = float(self.xs[i]), float(self.ys[j])
             kinds = []
-            for layer_index, run in ((0, first if first[0][0] == 0 else second), (1, first if first[0][0] == 1 else second)):
+            below, above = (first, second) if first[0][0] == 0 else (second, first)
+            for layer_index, run in ((0, below), (1, above)):
                 layer = LAYERS[layer_index]
                 along = _axis(run, (layer_index, i, j))
                 preferred = "v" if along == 1 else "h"
@@ -330,14 +331,15 @@ class Router:
         region = db.Region()
         for owner, box_layer, left, bottom, right, top in self.canvas.metal:
             if owner == net and box_layer == layer:
-                region.insert(db.Box(round(left * scale), round(bottom * scale), round(right * scale), round(top * scale)))
+                region.insert(db.Box(round(left * scale), round(bottom * scale), round(right * scale),
+                                     round(top * scale)))
         return region.merged()
 
     def _add(self, net, layer, region):
         for polygon in region.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
             box = polygon.bbox()
-            self.canvas.box(layer, box.left * tech.DBU, box.bottom * tech.DBU, box.right * tech.DBU, box.top * tech.DBU,
-                            net=net)
+            self.canvas.box(layer, box.left * tech.DBU, box.bottom * tech.DBU, box.right * tech.DBU,
+                            box.top * tech.DBU, net=net)
 
     def _close(self, net, layer):
         """Fill gaps narrower than the spacing between pieces of one net."""
@@ -363,7 +365,8 @@ class Router:
                     grown = trial
                     break
             if grown is None:
-                raise RoutingError(f"{self.canvas.name}: a piece of {net} on {layer} at {polygon.bbox()} is below the minimum area")
+                raise RoutingError(f"{self.canvas.name}: a piece of {net} on {layer} at {polygon.bbox()} "
+                                   "is below the minimum area")
             self._add(net, layer, db.Region(grown) - db.Region(polygon))
 
 
@@ -391,9 +394,8 @@ def route_all(canvas, width, height, nets, keepouts=(), costly=(), attempts=8, p
         if order != list(nets):
             print(f"{canvas.name}: routed in the order {' '.join(order)}")
         return order
-    if DEBUG:
-        router.commit()
-    raise RoutingError(f"{canvas.name}: no order of {len(order)} nets routed in {attempts} attempts; last: {failures[-1]}")
+    raise RoutingError(f"{canvas.name}: no order of {len(order)} nets routed in {attempts} attempts; "
+                       f"last: {failures[-1]}")
 
 
 def _candidates(box, missing):

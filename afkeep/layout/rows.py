@@ -94,10 +94,6 @@ def region_lengths(items, widths, bare=()):
     return [round(length, 4) for length in lengths]
 
 
-def chain_length(items, widths, bare=()):
-    return round(sum(region_lengths(items, widths, bare)), 4)
-
-
 def draw_chain(canvas, kind, left, items, widths, spans=None, bare=()):
     """Draw a chain from its left Activ edge.
 

@@ -28,7 +28,8 @@ def rectangles(region):
 
 
 def rect(box):
-    return f"RECT {number(box.left * tech.DBU)} {number(box.bottom * tech.DBU)} {number(box.right * tech.DBU)} {number(box.top * tech.DBU)} ;"
+    corners = (box.left, box.bottom, box.right, box.top)
+    return "RECT " + " ".join(number(value * tech.DBU) for value in corners) + " ;"
 
 
 def macro(canvas, cell_class, ports):

@@ -1,0 +1,136 @@
+Cells
+=====
+
+Every cell has VDD and VSS on its rails. Each circuit description in
+``afkeep/cells/`` lists the devices, their total widths and their nets, and the
+schematic netlist ``cells/NAME.spice`` is written from it. All devices are
+``sg13_lv_nmos`` and ``sg13_lv_pmos`` at L = 0.13 um. A device wider than one
+finger of the template is repeated as equal fingers, never given ``m=``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports
+     - Function
+     - Size (um)
+   * - ``afkeep_inv_1``
+     - A, Y
+     - Y = !A, static
+     - 2.40 x 5.46
+   * - ``afkeep_and2dr_1``
+     - A, A_N, B, B_N, Y, Y_N
+     - Y = A & B, Y_N = A_N | B_N, self-resetting
+     - 15.36 x 5.46
+   * - ``afkeep_tap_1``
+     - none
+     - ties the wells and the substrate
+     - 1.44 x 5.46
+   * - ``afkeep_fill_1``, ``_2``, ``_4``
+     - none
+     - keep the rings and implants continuous
+     - 0.48, 0.96, 1.92 x 5.46
+
+Dual-rail AND2
+--------------
+
+Each rail has a dynamic node, X for Y and X_N for Y_N, that its output inverter
+drives. Both nodes precharge when the shared reset node R falls, which happens
+when either output rises. A node's precharge runs through a lockout, so that it can
+never start while an input that the node's pulldown needs is still high. With inputs
+held as levels the cell is therefore a static differential gate, and with pulses it
+fires once per wave and resets itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Gate
+     - Role
+     - Width (um)
+   * - MNB, MNA
+     - B, A
+     - pulldown of X, in series
+     - 1.00 each
+   * - MNBN, MNA
+     - B_N, A
+     - pulldown of X_N for A = 1, sharing MNA
+     - 1.00
+   * - MNAN, MNDUM
+     - A_N, VDD
+     - pulldown of X_N for A = 0, padded to two devices by the always-on MNDUM
+     - 1.00, 0.80
+   * - MPLA1, MPLB1 and MPLA2, MPLB2
+     - A, B
+     - two lockout stacks from VDD
+     - 1.74 each
+   * - MPPRE1, MPPRE2
+     - R
+     - precharge of X, one at the foot of each lockout stack
+     - 1.74 each
+   * - MPRES1, MPRES2
+     - VSS
+     - restorer of X behind the first lockout stack, two devices in series
+     - 0.15 each
+   * - MPKEEP
+     - X_N
+     - keeper of X
+     - 0.15
+   * - MNI, MPI
+     - X
+     - output inverter, skewed to fall fast
+     - 2.20 (two fingers), 1.74
+   * - MNR1, MNR2, MPR1, MPR2
+     - Y, Y_N
+     - reset NOR
+     - 0.15, 0.15, 0.60, 0.60
+
+The X_N side repeats the precharge, restorer and keeper devices with A_N and B_N.
+The pulldown of X_N puts the A_N device above the always-on device, so that the
+always-on device does not load X_N with the node between them.
+
+The sizes meet the stage condition of the dissertation (equation 3.14) with margin:
+a pulse wider than the reset loop shrinks at every stage until it reaches the loop
+width. A single restorer device of the minimum width pulled X back up as soon as a
+short input pulse fell, so the restorer is two minimum devices in series. The
+lockout devices carry most of the margin, at about two picoseconds of margin for
+each picosecond of latency, and are therefore as wide as two PMOS fingers.
+
+The layout keeps the devices of X on the left and those of X_N on the right, with
+the output inverters and the reset NOR between them. Gates are contacted on the
+side of their row that faces the NWell edge, and GatPoly never crosses the guard
+strips, so every input that drives both an NMOS and a PMOS device is joined on
+Metal1. The wiring between devices is found by the maze router in
+``afkeep/layout/router.py`` on Metal1 and Metal2, in a fixed net order. Metal2
+is used inside the cell and is covered by OBS in the LEF. Each signal pin is a
+Metal1 landing where a Via1 on an inner vertical track fits with its Metal2 clear,
+and every pin has at least two such landings on different tracks.
+
+The chain8 bench
+----------------
+
+``benches/chain8.sp`` drives eight stages of ``afkeep_and2dr_1``, each stage
+driving A and B of the next and 5 fF on each rail, with a true wave and a false
+wave in turn, one every 1.0 ns. Three stages of the same cell shape the ideal
+source pulse into the cell's own pulse before stage 1, since a source pulse much
+wider than the reset loop shrinks over the first stages and one much narrower does
+not fire at ss. The rows hold the pulse width after stage 8 within 10 % of the width
+after stage 1 on each rail, no stage with both rails high together, and a latency
+per stage below 300 ps, a target of the library's own for waves 1.0 ns apart.
+
+Template height
+---------------
+
+The template keeps 13 tracks. At 12 tracks the device zones lose 0.42 um between
+them while the guard strips, implant spacings and gate contact rows keep theirs, so
+either the PMOS finger falls from 1.74 um to 1.32 um or the NMOS finger from
+1.10 um to 0.68 um. The lockout devices of ``afkeep_and2dr_1`` would then need
+three fingers instead of two, and its precharge and inverter PMOS two instead of
+one. This was worked out from the template numbers and was not laid out.
+
+Figures
+-------
+
+The figures below are from the run recorded in ``runs/issue3.md``.
+
+.. include:: ../runs/issue3_cells.rst

@@ -1,0 +1,58 @@
+import klayout.db as db
+import pytest
+
+from afkeep.layout import router
+from afkeep.layout.canvas import Canvas
+
+
+def canvas_with(*boxes, width=4.0, height=3.0):
+    canvas = Canvas("routing_case")
+    canvas.width = width
+    for net, layer, box in boxes:
+        canvas.box(layer, *box, net=net)
+    return canvas
+
+
+def region(canvas, net, layer):
+    found = db.Region()
+    for owner, box_layer, left, bottom, right, top in canvas.metal:
+        if owner == net and box_layer == layer:
+            found.insert(db.Box(round(left * 1000), round(bottom * 1000), round(right * 1000), round(top * 1000)))
+    return found.merged()
+
+
+def test_two_pads_are_joined_around_a_wall():
+    canvas = canvas_with(("N", "Metal1", (0.5, 1.0, 0.66, 1.3)), ("N", "Metal1", (3.3, 1.0, 3.46, 1.3)),
+                         ("O", "Metal1", (1.8, 0.0, 1.96, 2.2)))
+    router.route_all(canvas, 4.0, 3.0, ["N"], attempts=1)
+    metal1, metal2 = region(canvas, "N", "Metal1"), region(canvas, "N", "Metal2")
+    wall = region(canvas, "O", "Metal1")
+    # one piece of Metal1 or a Metal2 bridge, and the wall kept at its spacing
+    assert metal1.count() == 1 or not metal2.is_empty()
+    assert metal1.separation_check(wall, 180).is_empty()
+    assert metal2.space_check(210).is_empty()
+
+
+def test_enclosed_terminal_fails_with_its_net():
+    ring = [(1.0, 1.0, 3.0, 1.2), (1.0, 2.8, 3.0, 3.0), (1.0, 1.0, 1.2, 3.0), (2.8, 1.0, 3.0, 3.0)]
+    boxes = [("N", "Metal1", (0.2, 0.2, 0.36, 0.5)), ("N", "Metal1", (1.92, 1.92, 2.08, 2.08))]
+    boxes += [("O", layer, box) for box in ring for layer in ("Metal1", "Metal2")]
+    canvas = canvas_with(*boxes, height=3.5)
+    with pytest.raises(router.RoutingError, match="net N"):
+        router.route_all(canvas, 4.0, 3.5, ["N"], attempts=2)
+
+
+def test_pieces_below_the_minimum_area_are_lengthened():
+    canvas = canvas_with(("N", "Metal1", (1.0, 1.0, 1.16, 1.26)), ("N", "Metal1", (3.0, 1.0, 3.16, 1.26)),
+                         ("O", "Metal1", (2.0, 0.0, 2.16, 3.0)))
+    router.route_all(canvas, 4.0, 3.0, ["N"], attempts=1)
+    for layer, least in (("Metal1", 0.09e6), ("Metal2", 0.144e6)):
+        for polygon in region(canvas, "N", layer).each():
+            assert polygon.area() >= least
+
+
+def test_pin_access_points_land_on_distinct_tracks():
+    canvas = canvas_with(("N", "Metal1", (0.5, 1.0, 3.5, 1.16)))
+    router.route_all(canvas, 4.0, 3.0, ["N"], attempts=1, pins={"N": ([0.72, 1.2, 1.68], 0.5, 2.5, 2)})
+    marked = {round((shape[1] + shape[3]) / 2, 3) for shape in canvas.pins["N"]["shapes"]}
+    assert len(marked) == 2 and marked <= {0.72, 1.2, 1.68}
