@@ -59,3 +59,11 @@ PMOS_CONTACT_BOTTOM = 3.38
 
 # the first and last vertical track of a cell sit beside the edge bars' Metal1
 PIN_TRACK_MARGIN = 1
+
+
+def inner_tracks(width):
+    """x of the vertical tracks over a cell from which its pins are reached."""
+    first = VERTICAL_OFFSET + PIN_TRACK_MARGIN * VERTICAL_PITCH
+    last = width - VERTICAL_OFFSET - PIN_TRACK_MARGIN * VERTICAL_PITCH
+    count = round((last - first) / VERTICAL_PITCH) + 1
+    return [round(first + index * VERTICAL_PITCH, 3) for index in range(max(count, 0))]

@@ -118,6 +118,24 @@ not fire at ss. The rows hold the pulse width after stage 8 within 10 % of the w
 after stage 1 on each rail, no stage with both rails high together, and a latency
 per stage below 300 ps, a target of the library's own for waves 1.0 ns apart.
 
+Cells still to be built
+-----------------------
+
+The rules below come from the design review and bind the cells and benches that
+are not built yet. Each stands in ``signoff/pending`` until it is met.
+
+* ``afkeep_launch_1`` holds D from its setup time before REQ rises until its hold
+  time after REQ falls, as the clock-gating check of an AND clock gate. Its Liberty
+  hold arc is on the falling edge of REQ, and its bench moves D just after the hold
+  time at the widest REQ and must see exactly one rail per wave.
+* The critical charge of a node is the least over three strike states: idle, just
+  after the complement fired, and just after the node's own rail fired, with both
+  polarities where the node has both diffusions. An upset is judged at the next
+  stage, so a lost or shortened pulse counts.
+* ``afkeep_sample_1`` joins the hardening configuration. Both storage nodes are
+  struck while it holds 0 and while it holds 1, and the two nodes are a pair for
+  the separation rule.
+
 Template height
 ---------------
 

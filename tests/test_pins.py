@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from afkeep import template as t
 from afkeep.views import pins
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,7 +21,7 @@ def test_committed_lef_meets_the_rule():
 
 
 def test_inner_tracks_leave_out_the_first_and_last():
-    assert pins.inner_tracks(2.4) == [0.72, 1.2, 1.68]
+    assert t.inner_tracks(2.4) == [0.72, 1.2, 1.68]
 
 
 def test_two_tracks_at_the_limit_pass():

@@ -89,12 +89,6 @@ def draw_and2dr(canvas, circuit):
                      outputs=("Y", "Y_N"))
 
 
-def pin_tracks(width):
-    first = t.VERTICAL_OFFSET + t.PIN_TRACK_MARGIN * t.VERTICAL_PITCH
-    count = round((width - 2 * t.VERTICAL_OFFSET) / t.VERTICAL_PITCH) + 1 - 2 * t.PIN_TRACK_MARGIN
-    return [round(first + index * t.VERTICAL_PITCH, 3) for index in range(count)]
-
-
 def supply_span(kind, width):
     width = max(width, rows.MIN_CONTACTED)
     bottom, top = rows.extent(kind, width)
@@ -134,7 +128,7 @@ def draw_rows(canvas, circuit, p_chains, n_chains, order, inputs, outputs, attem
             if region.net == supply and region.contacts:
                 low, high = (0, region.contacts[0]) if supply == "VSS" else (region.contacts[1], t.HEIGHT)
                 route.stub(canvas, region.x, low, high, net=supply)
-    tracks = pin_tracks(canvas.width)
+    tracks = t.inner_tracks(canvas.width)
     pins = {net: (tracks, PIN_BAND[0], PIN_BAND[1], 2) for net in (*inputs, *outputs)}
     costly = [(layer, 0, low, canvas.width, high, PAD_ROW_COST) for layer in ("Metal1", "Metal2")
               for low, high in PAD_ROWS]

@@ -57,13 +57,6 @@ def read(text, source="LEF"):
     return macros
 
 
-def inner_tracks(width):
-    first = t.VERTICAL_OFFSET + t.PIN_TRACK_MARGIN * t.VERTICAL_PITCH
-    last = width - t.VERTICAL_OFFSET - t.PIN_TRACK_MARGIN * t.VERTICAL_PITCH
-    count = round((last - first) / t.VERTICAL_PITCH) + 1
-    return [round(first + index * t.VERTICAL_PITCH, 3) for index in range(max(count, 0))]
-
-
 def reaching(width, rects):
     """The inner tracks from which a via can land on these Metal1 rectangles."""
     def unit(value):
@@ -75,7 +68,7 @@ def reaching(width, rects):
             metal.insert(db.Box(unit(x0), unit(y0), unit(x1), unit(y1)))
     metal.merge()
     found = []
-    for track in inner_tracks(width):
+    for track in t.inner_tracks(width):
         # the heights along the track where the metal spans the whole landing width
         strip = db.Box(unit(track - LANDING), unit(-10), unit(track + LANDING), unit(t.HEIGHT + 10))
         blocked = sorted((polygon.bbox().bottom, polygon.bbox().top) for polygon in (db.Region(strip) - metal).each())
