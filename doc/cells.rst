@@ -91,10 +91,11 @@ always-on device does not load X_N with the node between them.
 
 The sizes meet the stage condition of the dissertation (equation 3.14) with margin:
 a pulse wider than the reset loop shrinks at every stage until it reaches the loop
-width. A single restorer device of the minimum width pulled X back up as soon as a
-short input pulse fell, so the restorer is two minimum devices in series. The
-lockout devices carry most of the margin, at about two picoseconds of margin for
-each picosecond of latency, and are therefore as wide as two PMOS fingers.
+width. In the sizing runs on the schematic, a single restorer of the minimum width
+pulled X back up as soon as a short input pulse fell, so the restorer is two
+minimum devices in series, and widening the lockout devices bought more margin per
+picosecond of latency than any other device, so they are two PMOS fingers wide.
+Those sizing runs were made on scratch decks that are not kept.
 
 The layout keeps the devices of X on the left and those of X_N on the right, with
 the output inverters and the reset NOR between them. Gates are contacted on the
@@ -149,6 +150,5 @@ one. This was worked out from the template numbers and was not laid out.
 Figures
 -------
 
-The figures below are from the run recorded in ``runs/issue3.md``.
-
-.. include:: ../runs/issue3_cells.rst
+``runs/issue3.md`` records the chain8 figures after extraction at tt and ss, the
+areas beside ``sg13g2_inv_1`` and ``sg13g2_and2_1``, and the run that made them.

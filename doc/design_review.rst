@@ -1,10 +1,9 @@
 Design review
 =============
 
-The architecture was reviewed before design work by readers who had only the
-specification and the plan, and read a second time afterwards. A second review
-of the plan was filed later as three cases (R1 to R3). Each finding is kept here
-with the test or run that covers it. Where that test does not exist yet, the
+The findings below come from the design review of the architecture, its second
+reading, and three later cases of a second review of the plan (R1 to R3). Each is
+kept with the test or run that covers it. Where that test does not exist yet, the
 row says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -22,8 +21,9 @@ row says so, and the item stands in ``signoff/pending``.
      - serious
      - Lockout PMOS in every precharge path, so held inputs give a static
        differential gate.
-     - signoff logic check of ``afkeep_and2dr_1`` at tt and ss. The XOR
-       rail-swap fault does not exist yet (the XOR is not built).
+     - signoff logic check of ``afkeep_and2dr_1`` at tt and ss, with held
+       legal inputs, in ``signoff/afkeep.toml``. The XOR rail-swap fault does not
+       exist yet (the XOR is not built).
    * - L2
      - Idle cells float after precharge and emit spurious pulses after about
        1.2 us at fs and 125 C.
@@ -108,8 +108,8 @@ row says so, and the item stands in ``signoff/pending``.
      - minor
      - Carry in with P = 0 from a tie-held launch cell, pins on inner tracks
        only, and port buffering off with VPW as a special net.
-     - The pin rule is drawn into ``afkeep_inv_1`` and ``afkeep_and2dr_1``.
-       The adder and its flow are pending.
+     - The pin rule holds for every signal pin of ``lef/afkeep.lef``
+       (``tests/test_pins.py``). The adder and its flow are pending.
    * - S1, R1
      - D of the launch cell changes while REQ is high.
      - serious
