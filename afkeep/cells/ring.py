@@ -25,4 +25,4 @@ def draw_tap(canvas, circuit):
 
 
 def draw_fill(canvas, circuit):
-    pass
+    """A fill cell is its frame alone."""

@@ -20,12 +20,12 @@ def draw_inv(canvas, circuit):
                            spans={0: (3.84, t.PMOS_ZONE[0] + widths["MP"] - tech.ACTIV_ENCLOSES_CONT)})
     source, gate, drain = nmos.at("VSS"), nmos.gates["MN"][0], nmos.at("Y")
     pad_x = 1.20
-    rows.gate_pad(canvas, "nmos", gate, pad_x)
-    rows.gate_pad(canvas, "pmos", pmos.gates["MP"][0], pad_x)
+    rows.gate_pad(canvas, "nmos", gate, pad_x, net="A")
+    rows.gate_pad(canvas, "pmos", pmos.gates["MP"][0], pad_x, net="A")
 
     half = tech.METAL1_WIDTH / 2
-    canvas.box("Metal1", source - half, 0, source + half, nmos.regions[0].contacts[0])
-    canvas.box("Metal1", source - half, pmos.regions[0].contacts[1], source + half, t.HEIGHT)
+    canvas.box("Metal1", source - half, 0, source + half, nmos.regions[0].contacts[0], net="VSS")
+    canvas.box("Metal1", source - half, pmos.regions[0].contacts[1], source + half, t.HEIGHT, net="VDD")
 
     # A reaches tracks 0.72 and 1.20 in the middle of the cell
     via = 0.105
