@@ -21,14 +21,33 @@ def region(canvas, net, layer):
     return found.merged()
 
 
+def pieces(canvas, net):
+    """Connected pieces of a net over Metal1, Via1 and Metal2."""
+    cuts = db.Region(canvas.cell.shapes(canvas.layers["Via1"]))
+    polygons = [(layer, polygon) for layer in ("Metal1", "Metal2") for polygon in region(canvas, net, layer).each()]
+    group = list(range(len(polygons)))
+
+    def find(index):
+        while group[index] != index:
+            index = group[index]
+        return index
+
+    for a, (layer_a, polygon_a) in enumerate(polygons):
+        for b, (layer_b, polygon_b) in enumerate(polygons):
+            if layer_a == "Metal1" and layer_b == "Metal2":
+                shared = cuts.interacting(db.Region(polygon_a)).interacting(db.Region(polygon_b))
+                if not shared.is_empty():
+                    group[find(a)] = find(b)
+    return len({find(index) for index in range(len(polygons))})
+
+
 def test_two_pads_are_joined_around_a_wall():
     canvas = canvas_with(("N", "Metal1", (0.5, 1.0, 0.66, 1.3)), ("N", "Metal1", (3.3, 1.0, 3.46, 1.3)),
                          ("O", "Metal1", (1.8, 0.0, 1.96, 2.2)))
     router.route_all(canvas, 4.0, 3.0, ["N"], attempts=1)
     metal1, metal2 = region(canvas, "N", "Metal1"), region(canvas, "N", "Metal2")
     wall = region(canvas, "O", "Metal1")
-    # one piece of Metal1 or a Metal2 bridge, and the wall kept at its spacing
-    assert metal1.count() == 1 or not metal2.is_empty()
+    assert pieces(canvas, "N") == 1
     assert metal1.separation_check(wall, 180).is_empty()
     assert metal2.space_check(210).is_empty()
 
