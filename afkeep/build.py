@@ -17,10 +17,14 @@ from . import circuit as circuits
 from . import template as t
 from .layout.canvas import Canvas
 from .layout.frame import draw_frame
-from .views import lef, numbers, spice, verilog
+from .views import lef, numbers, spice, tracks, verilog
 
 LEF_CLASS = {"afkeep_tap_1": "CORE WELLTAP", "afkeep_fill_1": "CORE SPACER", "afkeep_fill_2": "CORE SPACER",
              "afkeep_fill_4": "CORE SPACER"}
+
+
+UMASK = os.umask(0)
+os.umask(UMASK)
 
 
 class BuildError(Exception):
@@ -59,6 +63,7 @@ def generate(names):
     except ValueError as error:
         raise BuildError(f"LEF: {error}") from None
     files["lef/afkeep.lef"] = lef.library(macros)
+    files["lef/afkeep_tracks.tcl"] = tracks.commands()
     files["verilog/afkeep.v"] = verilog.library(chosen)
     files["doc/template_numbers.rst"] = numbers.table()
     return files
@@ -73,6 +78,8 @@ def write(files, out):
             target.parent.mkdir(parents=True, exist_ok=True)
             handle, temporary = tempfile.mkstemp(dir=target.parent, prefix=".", suffix=target.suffix)
             os.close(handle)
+            # mkstemp makes the file private, but the views are ordinary files
+            os.chmod(temporary, 0o666 & ~UMASK)
             staged.append((temporary, target))
             if isinstance(content, Canvas):
                 content.write(temporary)

@@ -1,8 +1,10 @@
 """Numbers of the Afkeep cell template, in um unless named otherwise.
 
-Every other part of the library (layout generators, LEF writer, block platform,
-hardening deck) reads the template from here.
+The layout generators, the cell router, the LEF, track and pin-rule writers and the
+reference manual's table read the template from here.
 """
+
+from .layout import tech
 
 GRID = 0.005
 
@@ -59,6 +61,17 @@ PMOS_CONTACT_BOTTOM = 3.38
 
 # the first and last vertical track of a cell sit beside the edge bars' Metal1
 PIN_TRACK_MARGIN = 1
+
+# pins are reached between the Metal1 of the two gate contact rows, and wires that
+# run along a row pay extra so as to leave room for the contacts' own wiring
+PIN_BAND = (round(NMOS_GATE_CONTACT[1] + tech.METAL1_ENDCAP, 3), round(PMOS_GATE_CONTACT[0] - tech.METAL1_ENDCAP, 3))
+PAD_ROW_MARGIN = round(tech.METAL1_ENDCAP + tech.METAL1_SPACE / 2, 3)
+PAD_ROWS = tuple((round(row[0] - PAD_ROW_MARGIN, 3), round(row[1] + PAD_ROW_MARGIN, 3))
+                 for row in (NMOS_GATE_CONTACT, PMOS_GATE_CONTACT))
+
+# cell Metal2 keeps clear of the power grid's via pads, which cover the whole rail
+# width and run over 1 um, so the wide-metal spacing of rule M2.e applies to them
+METAL2_EDGE_BAND = round(RAIL_WIDTH / 2 + tech.METAL2_WIDE_SPACE, 3)
 
 
 def inner_tracks(width):

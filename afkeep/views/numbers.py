@@ -23,6 +23,8 @@ ROWS = [
     ("PMOS gate contacts", "PMOS_GATE_CONTACT", "um, bottom and top of the contact"),
     ("Source and drain contacts", "NMOS_CONTACT_TOP", "um at most in NMOS, {PMOS_CONTACT_BOTTOM} um at least in PMOS"),
     ("Devices", "DEVICE_EDGE", "um at least from the cell edge to any Activ, {GATE_EDGE} um to any gate"),
+    ("Pin band", "PIN_BAND", "um, where pins take their Via1 landings, between the gate contact rows' Metal1"),
+    ("Metal2 edge band", "METAL2_EDGE_BAND", "um from the top and bottom edges kept free of cell Metal2 (rule M2.e)"),
 ]
 
 
