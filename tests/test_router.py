@@ -1,6 +1,8 @@
 import klayout.db as db
 import pytest
 
+from afkeep import build
+from afkeep.cells import domino
 from afkeep.layout import router
 from afkeep.layout.canvas import Canvas
 
@@ -75,3 +77,41 @@ def test_pin_access_points_land_on_distinct_tracks():
     router.route_all(canvas, 4.0, 3.0, ["N"], attempts=1, pins={"N": ([0.72, 1.2, 1.68], 0.5, 2.5, 2)})
     marked = {round((shape[1] + shape[3]) / 2, 3) for shape in canvas.pins["N"]["shapes"]}
     assert len(marked) == 2 and marked <= {0.72, 1.2, 1.68}
+
+
+def crossing_case():
+    """P runs across N's path, and walls leave room to go round P's ends but not N's."""
+    walls = [(0.0, 0.0, 4.0, 0.1), (0.0, 2.9, 4.0, 3.0)]
+    boxes = [("O", "Metal1", box) for box in walls]
+    boxes += [("N", "Metal1", (1.92, 0.28, 2.08, 0.6)), ("N", "Metal1", (1.92, 2.4, 2.08, 2.72)),
+              ("P", "Metal1", (0.9, 1.42, 1.1, 1.58)), ("P", "Metal1", (2.9, 1.42, 3.1, 1.58))]
+    return canvas_with(*boxes)
+
+
+METAL1_ONLY = [("Metal2", 0.0, 0.0, 4.0, 3.0)]
+
+
+def test_routing_error_carries_its_net():
+    canvas = crossing_case()
+    with pytest.raises(router.RoutingError) as error:
+        router.route_all(canvas, 4.0, 3.0, ["N", "P"], keepouts=METAL1_ONLY, attempts=1)
+    assert error.value.net == "P"
+    assert "routing_case" in str(error.value) and "net P" in str(error.value)
+
+
+def test_a_failed_order_is_retried_with_the_failing_net_first():
+    canvas = crossing_case()
+    assert router.route_all(canvas, 4.0, 3.0, ["N", "P"], keepouts=METAL1_ONLY, attempts=2) == ["P", "N"]
+    assert pieces(canvas, "N") == 1 and pieces(canvas, "P") == 1
+
+
+def test_a_cell_that_fails_every_order_stops_the_build(tmp_path, capsys, monkeypatch):
+    def refuse(self, net, access=None):
+        raise router.RoutingError(f"{self.canvas.name}: net {net} could not be routed", net)
+
+    monkeypatch.setattr(router.Router, "route", refuse)
+    out = tmp_path / "build"
+    assert build.main(["--out", str(out), "afkeep_and2dr_1"]) == 2
+    message = capsys.readouterr().err
+    assert "afkeep_and2dr_1: no order of" in message and f"net {domino.AND2DR_ORDER[0]} failed last" in message
+    assert not out.exists()

@@ -1,7 +1,7 @@
 """Self-resetting dual-rail cells."""
 
 from .. import template as t
-from ..layout import route, router, rows
+from ..layout import route, router, rows, tech
 
 AND2DR_SITES = 32
 
@@ -52,14 +52,13 @@ MPR2    R    Y_N  RR   pmos w=0.6
 """
 
 
-GAP = 0.21
-# pins are reached from the inner vertical tracks, between the gate contact rows
-PIN_BAND = (2.10, 2.75)
+GAP = tech.ACTIV_SPACE
 # supply contacts keep to the rail's end of their region, leaving the rest to wires
 SUPPLY_REACH = 0.64
-# wires run along the gate contact rows only at a price, to leave room for the contacts' own wiring
-PAD_ROWS = ((1.60, 2.05), (2.75, 3.25))
 PAD_ROW_COST = 4.0
+# Metal2 is for what Metal1 cannot close, so that the block's own wires find free tracks
+METAL2_COST = 2.0
+METAL2_CLEAN_TRACK = 2.0
 
 # P row from the left, and N row with the left edge of each chain; the third field
 # lists the regions of a chain that get no contacts
@@ -81,7 +80,7 @@ AND2DR_N = [
     ("pull_n", ["M", "MNBN", "X_N", "MNAN", "K", "MNDUM", "VSS"], (4,), 10.4),
 ]
 # an order in which every net routes at the first attempt
-AND2DR_ORDER = ("L4A", "A", "B", "A_N", "B_N", "Y", "Y_N", "M", "R", "X", "X_N", "VSS", "VDD", "L2A")
+AND2DR_ORDER = ("B_N", "X_N", "L4A", "A", "B", "A_N", "Y", "Y_N", "M", "R", "X", "VSS", "VDD", "L2A")
 
 
 def draw_and2dr(canvas, circuit):
@@ -129,9 +128,13 @@ def draw_rows(canvas, circuit, p_chains, n_chains, order, inputs, outputs, attem
                 low, high = (0, region.contacts[0]) if supply == "VSS" else (region.contacts[1], t.HEIGHT)
                 route.stub(canvas, region.x, low, high, net=supply)
     tracks = t.inner_tracks(canvas.width)
-    pins = {net: (tracks, PIN_BAND[0], PIN_BAND[1], 2) for net in (*inputs, *outputs)}
+    pins = {net: (tracks, t.PIN_BAND[0], t.PIN_BAND[1], 2) for net in (*inputs, *outputs)}
     costly = [(layer, 0, low, canvas.width, high, PAD_ROW_COST) for layer in ("Metal1", "Metal2")
-              for low, high in PAD_ROWS]
-    router.route_all(canvas, canvas.width, t.HEIGHT, order, (), costly, attempts=attempts, pins=pins,
-                     directions=dict.fromkeys(outputs, "OUTPUT"))
+              for low, high in t.PAD_ROWS]
+    costly.append(("Metal2", 0, 0, canvas.width, t.HEIGHT, METAL2_COST))
+    all_tracks = [t.VERTICAL_OFFSET + index * t.VERTICAL_PITCH for index in range(round(canvas.width / t.SITE_WIDTH))]
+    band = t.METAL2_EDGE_BAND
+    keepouts = [("Metal2", 0, 0, canvas.width, band), ("Metal2", 0, t.HEIGHT - band, canvas.width, t.HEIGHT)]
+    router.route_all(canvas, canvas.width, t.HEIGHT, order, keepouts, costly, attempts=attempts, pins=pins,
+                     directions=dict.fromkeys(outputs, "OUTPUT"), tracks=(all_tracks, METAL2_CLEAN_TRACK))
     return chains

@@ -21,7 +21,7 @@ LAYERS = ("Metal1", "Metal2")
 WIDTH = {"Metal1": tech.METAL1_WIDTH, "Metal2": tech.METAL2_WIDTH}
 SPACE = {"Metal1": tech.METAL1_SPACE, "Metal2": tech.METAL2_SPACE}
 # wires beside metal wider than these keep the larger spacing of rules M1.e and M2.e
-WIDE = {"Metal1": (0.3, 0.22), "Metal2": (0.39, 0.24)}
+WIDE = {"Metal1": (tech.METAL1_WIDE, tech.METAL1_WIDE_SPACE), "Metal2": (tech.METAL2_WIDE, tech.METAL2_WIDE_SPACE)}
 VIA_HALF = tech.VIA1 / 2
 PAD = {  # half sizes (x, y) of the via pads, end caps along y ("v") or x ("h")
     ("Metal1", "v"): (VIA_HALF + tech.METAL1_ENCLOSES_VIA1, VIA_HALF + tech.METAL1_ENDCAP_VIA1),
@@ -30,18 +30,26 @@ PAD = {  # half sizes (x, y) of the via pads, end caps along y ("v") or x ("h")
     ("Metal2", "h"): (VIA_HALF + tech.METAL2_ENDCAP_VIA1, VIA_HALF + tech.METAL2_ENCLOSES_VIA1),
 }
 VIA_COST = 1.5
+# a Metal2 wire that leaves a pin landing must reach the layer's minimum area
+LEAVING_RUN = tech.METAL2_AREA / tech.METAL2_WIDTH
 TURN_COST = 0.4
 EDGE_MARGIN = {"Metal1": tech.METAL1_SPACE / 2, "Metal2": tech.METAL2_SPACE / 2}
 
 
 class RoutingError(ValueError):
-    pass
+    def __init__(self, message, net=None):
+        super().__init__(message)
+        self.net = net
 
 
 class Router:
-    def __init__(self, canvas, width, height, keepouts=(), costly=(), directions=None):
+    def __init__(self, canvas, width, height, keepouts=(), costly=(), directions=None, along=None, tracks=None):
         """keepouts: (layer, x0, y0, x1, y1) areas where no new wire or via may go.
-        costly: (layer, x0, y0, x1, y1, factor) areas where wire length costs that many times more."""
+        costly: (layer, x0, y0, x1, y1, factor) areas where wire length costs that many times more; factors of
+        overlapping areas multiply.
+        along: {layer: (horizontal, vertical)} factors on the cost of a step in each direction.
+        tracks: (x of the vertical tracks, factor); Metal2 costs that much more where it would block a track
+        that no Metal2 blocks yet, so that the cell's Metal2 gathers on few tracks."""
         self.canvas = canvas
         self.width, self.height = width, height
         xs = set(np.round(np.arange(0, width + 1e-9, PITCH), 3))
@@ -53,12 +61,15 @@ class Router:
             if top - bottom <= THIN:
                 ys.add(round((bottom + top) / 2, 3))
         self.xs = np.array(sorted(value for value in xs if 0 <= value <= width))
+        self.along = {layer: (along or {}).get(layer, (1.0, 1.0)) for layer in LAYERS}
+        self.tracks = (np.array(tracks[0]), tracks[1]) if tracks else None
         self.ys = np.array(sorted(value for value in ys if 0 <= value <= height))
         self.keepouts = list(keepouts)
         self.directions = directions or {}
         self.factor = {layer: np.ones((len(self.xs), len(self.ys))) for layer in LAYERS}
         for layer, x0, y0, x1, y1, factor in costly:
-            self.factor[layer][self._cells(x0, y0, x1, y1)] = factor
+            self.factor[layer][self._cells(x0, y0, x1, y1)] *= factor
+        self.cost = self.factor
         self.vias = []  # (net, x, y, metal1 pad, metal2 pad) of the vias planned so far
         self.wires = []  # (net, layer, points) planned so far
         self.planned = []  # (net, layer, left, bottom, right, top) of the planned metal
@@ -99,7 +110,7 @@ class Router:
         boxes = [(layer, (left, bottom, right, top)) for owner, layer, left, bottom, right, top
                  in self.canvas.metal + self.planned if owner == net]
         if not boxes:
-            raise RoutingError(f"{self.canvas.name}: net {net} has no terminal to route")
+            raise RoutingError(f"{self.canvas.name}: net {net} has no terminal to route", net)
         group = list(range(len(boxes)))
 
         def find(index):
@@ -124,6 +135,7 @@ class Router:
         if len(terminals) < 2 and not access:
             return
         free, via_ok = {}, {}
+        self.cost = dict(self.factor, Metal2=self.factor["Metal2"] * self._clean_penalty())
         for layer in LAYERS:
             half = WIDTH[layer] / 2
             free[layer] = ~self._blocked(net, layer, half, half)
@@ -156,18 +168,19 @@ class Router:
 
         tree = nodes(terminals[0])
         if not tree:
-            raise RoutingError(f"{self.canvas.name}: no free grid point on the first terminal of {net}")
+            raise RoutingError(f"{self.canvas.name}: net {net} has no free grid point on its first terminal", net)
         remaining = [nodes(group) for group in terminals[1:]]
         for position, group in enumerate(remaining):
             if not group:
-                raise RoutingError(f"{self.canvas.name}: no free grid point on terminal {position + 2} of {net}")
+                raise RoutingError(f"{self.canvas.name}: net {net} has no free grid point on terminal {position + 2}",
+                                   net)
         while remaining:
             targets = set().union(*remaining)
             try:
                 path = self._search(tree, targets, free, via_ok, net)
             except RoutingError:
                 raise RoutingError(f"{self.canvas.name}: net {net} could not join {len(remaining)} of its terminals "
-                                   f"to the rest, first near {self._near(remaining[0])}") from None
+                                   f"to the rest, first near {self._near(remaining[0])}", net) from None
             end = path[-1]
             for group in [group for group in remaining if end in group]:
                 remaining.remove(group)
@@ -193,13 +206,14 @@ class Router:
                 if abs(self.xs[i] - track) > 1e-6:
                     continue
                 for j in np.nonzero((self.ys >= bottom) & (self.ys <= top) & landing[i, :])[0]:
-                    targets.add((0, i, int(j)))
+                    if self._leaves(free["Metal2"], i, int(j)):
+                        targets.add((0, i, int(j)))
             if not targets:
-                raise RoutingError(f"{self.canvas.name}: net {net} has no free pin access point")
+                raise RoutingError(f"{self.canvas.name}: net {net} has no free pin access point", net)
             try:
                 path = self._search({node for node in tree if node[0] == 0}, targets, metal1_only, no_via, net)
             except RoutingError:
-                raise RoutingError(f"{self.canvas.name}: net {net} could not reach a pin access point") from None
+                raise RoutingError(f"{self.canvas.name}: net {net} could not reach a pin access point", net) from None
             self._draw(path, net, orientation)
             tree |= set(path)
             _, i, j = path[-1]
@@ -209,10 +223,38 @@ class Router:
             half_x, half_y = PAD[("Metal1", kind)]
             self.planned.append((net, "Metal1", x - half_x, y - half_y, x + half_x, y + half_y))
             self.pins.append((net, x - half_x, y - half_y, x + half_x, y + half_y))
-            half_x, half_y = PAD[("Metal2", "v")]
+            # keep the landing's Metal2 pad and a wire of the minimum area along the track clear of other nets
+            half_x, half_y = WIDTH["Metal2"] / 2, LEAVING_RUN / 2
             reach = SPACE["Metal2"]
             self.keepouts.append(("Metal2", x - half_x - reach, y - half_y - reach, x + half_x + reach,
                                   y + half_y + reach))
+
+    def _leaves(self, free, i, j):
+        """Whether a Metal2 wire of the minimum area, centred on node (i, j) along its track, is free."""
+        reach = LEAVING_RUN / 2 - WIDTH["Metal2"] / 2
+        near = np.abs(self.ys - self.ys[j]) <= reach + 1e-9
+        low, high = self.ys[j] - reach, self.ys[j] + reach
+        if low < -1e-9 or high > self.height + 1e-9:
+            return False
+        return bool(free[i, near].all())
+
+    def _clean_penalty(self):
+        """Factor on Metal2 at each node: the track factor where a wire there would block a clean track."""
+        penalty = np.ones((len(self.xs), len(self.ys)))
+        if self.tracks is None:
+            return penalty
+        positions, factor = self.tracks
+        reach = WIDTH["Metal2"] + SPACE["Metal2"]
+        dirty = np.zeros(len(positions), dtype=bool)
+        for _, layer, left, _, right, _ in self.canvas.metal + self.planned:
+            if layer == "Metal2":
+                dirty |= (positions > left - SPACE["Metal2"] - WIDTH["Metal2"] / 2) & \
+                    (positions < right + SPACE["Metal2"] + WIDTH["Metal2"] / 2)
+        clean = positions[~dirty]
+        if len(clean):
+            near = np.abs(self.xs[:, None] - clean[None, :]).min(axis=1) < reach
+            penalty[near, :] = factor
+        return penalty
 
     def _search(self, sources, targets, free, via_ok, net):
         target_x = np.array([self.xs[i] for _, i, _ in targets])
@@ -247,13 +289,13 @@ class Router:
                 if not (0 <= ni < len(self.xs) and 0 <= nj < len(self.ys)) or not free[LAYERS[layer]][ni, nj]:
                     continue
                 step = (abs(self.xs[ni] - self.xs[i]) + abs(self.ys[nj] - self.ys[j])) * \
-                    self.factor[LAYERS[layer]][ni, nj]
+                    self.cost[LAYERS[layer]][ni, nj] * self.along[LAYERS[layer]][axis]
                 turn = TURN_COST if direction not in (2, axis) else 0.0
                 self._push(queue, counter, best, came, (layer, ni, nj, axis), cost + step + turn, state,
                            estimate(ni, nj))
             if via_ok[i, j]:
                 self._push(queue, counter, best, came, (1 - layer, i, j, 2), cost + VIA_COST, state, estimate(i, j))
-        raise RoutingError(f"{self.canvas.name}: net {net} could not be routed")
+        raise RoutingError(f"{self.canvas.name}: net {net} could not be routed", net)
 
     @staticmethod
     def _axis_index(values, centre):
@@ -365,37 +407,40 @@ class Router:
                     grown = trial
                     break
             if grown is None:
-                raise RoutingError(f"{self.canvas.name}: a piece of {net} on {layer} at {polygon.bbox()} "
-                                   "is below the minimum area")
+                raise RoutingError(f"{self.canvas.name}: a piece of net {net} on {layer} at {polygon.bbox()} "
+                                   "is below the minimum area", net)
             self._add(net, layer, db.Region(grown) - db.Region(polygon))
 
 
-def route_all(canvas, width, height, nets, keepouts=(), costly=(), attempts=8, pins=None, directions=None):
+def route_all(canvas, width, height, nets, keepouts=(), costly=(), attempts=8, pins=None, directions=None,
+              along=None, tracks=None):
     """Route the nets in order; where one fails, start again with it first. Returns the order that worked.
 
     pins maps a net to the (tracks, bottom, top, count) of the pin access points that it needs.
     """
+    if attempts < 1:
+        raise ValueError(f"{canvas.name}: routing needs at least one attempt")
     pins = pins or {}
     order = list(nets)
-    failures = []
-    router = None
+    failure = None
     for _ in range(attempts):
-        router = Router(canvas, width, height, keepouts, costly, directions)
+        router = Router(canvas, width, height, keepouts, costly, directions, along, tracks)
         try:
             for net in order:
                 router.route(net, pins.get(net))
         except RoutingError as error:
-            failures.append(str(error))
-            failed = next(net for net in order if f"net {net} " in str(error))
-            order.remove(failed)
-            order.insert(0, failed)
+            failure = error
+            if error.net not in order:
+                raise
+            order.remove(error.net)
+            order.insert(0, error.net)
             continue
         router.commit()
         if order != list(nets):
             print(f"{canvas.name}: routed in the order {' '.join(order)}")
         return order
-    raise RoutingError(f"{canvas.name}: no order of {len(order)} nets routed in {attempts} attempts; "
-                       f"last: {failures[-1]}")
+    raise RoutingError(f"{canvas.name}: no order of {len(order)} nets routed in {attempts} attempts; net "
+                       f"{failure.net} failed last: {failure}", failure.net)
 
 
 def _candidates(box, missing):
