@@ -102,10 +102,35 @@ the output inverters and the reset NOR between them. Gates are contacted on the
 side of their row that faces the NWell edge, and GatPoly never crosses the guard
 strips, so every input that drives both an NMOS and a PMOS device is joined on
 Metal1. The wiring between devices is found by the maze router in
-``afkeep/layout/router.py`` on Metal1 and Metal2, in a fixed net order. Metal2
-is used inside the cell and is covered by OBS in the LEF. Each signal pin is a
-Metal1 landing where a Via1 on an inner vertical track fits with its Metal2 clear,
-and every pin has at least two such landings on different tracks.
+``afkeep/layout/router.py`` on Metal1 and Metal2, in a fixed net order with which
+every net routes at the first attempt.
+
+Wiring and pins
+---------------
+
+A cell's Metal2 takes tracks that the block's router would otherwise use, so the
+cell router makes Metal2 the dearer layer. A step on Metal2 costs twice a step on
+Metal1, and twice again where it would block a vertical track that no Metal2 of the
+cell blocks yet, so the Metal2 that remains gathers on few tracks. No cell Metal2
+comes within 0.46 um of the top or bottom edge, where the power grid's via pads
+need the wide-metal spacing of rule M2.e.
+
+Every signal pin takes Via1 landings on at least two inner vertical tracks. At each
+landing the Via1's Metal1 pad lies inside the pin, its Metal2 pad keeps the Metal2
+spacing from other nets, and a Metal2 wire of the minimum-area length (0.72 um)
+can run along the track through it. The router reserves that run when it places the
+landing, and ``afkeep.views.pins`` judges the LEF by the same rule. In the LEF a
+pin is all the Metal1 and Metal2 that the layout joins to it through Via1, so a pin
+net's own Metal2 is part of its PORT and never OBS. Pin and OBS shapes are written
+as maximal rectangles. Inputs carry ``ANTENNAGATEAREA`` and outputs
+``ANTENNADIFFAREA``, measured from the built layout.
+
+OpenROAD's pin access (``make pinaccess``) places every row cell in an R0 and an MX
+row between tap cells and requires at least two access points on vertical tracks
+for each signal pin in both. The landings, the access points and the tracks that
+cross ``afkeep_and2dr_1`` free of Metal2 are recorded in ``runs/issue11.md``. In
+that run 4 of its 32 tracks were free over the whole cell height and 18 over the
+pin band, because its long nets (R, X, X_N and M) still need horizontal Metal2.
 
 The chain8 bench
 ----------------
@@ -152,3 +177,4 @@ Figures
 
 ``runs/issue3.md`` records the chain8 figures after extraction at tt and ss, the
 areas beside ``sg13g2_inv_1`` and ``sg13g2_and2_1``, and the run that made them.
+``runs/issue11.md`` records chain8 again after the cells were re-routed.

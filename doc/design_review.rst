@@ -2,7 +2,8 @@ Design review
 =============
 
 The findings below come from the design review of the architecture, its second
-reading, and three later cases of a second review of the plan (R1 to R3). Each is
+reading, three later cases of a second review of the plan (R1 to R3), and the
+review of the plan after the first cells were measured (P1 to P3, C3 and C4). Each is
 kept with the test or run that covers it. Where that test does not exist yet, the
 row says so, and the item stands in ``signoff/pending``.
 
@@ -108,8 +109,12 @@ row says so, and the item stands in ``signoff/pending``.
      - minor
      - Carry in with P = 0 from a tie-held launch cell, pins on inner tracks
        only, and port buffering off with VPW as a special net.
-     - The pin rule holds for every signal pin of ``lef/afkeep.lef``
-       (``tests/test_pins.py``). The adder and its flow are pending.
+     - Pins use inner tracks only. Until the change recorded in
+       ``runs/issue11.md`` the pin checker judged Metal1 alone and passed
+       pins that a router could not reach (see P1). Every signal pin now has
+       two inner-track landings by ``afkeep.views.pins`` (``make test``) and
+       two on-track access points by OpenROAD in R0 and MX
+       (``make pinaccess``). The adder and its flow are pending.
    * - S1, R1
      - D of the launch cell changes while REQ is high.
      - serious
@@ -127,3 +132,39 @@ row says so, and the item stands in ``signoff/pending``.
      - The latch joins the hardening configuration, struck while holding 0
        and 1, and its nodes are a pair for rule H1.
      - Not yet built: the latch and its rows are pending.
+   * - P1
+     - ``B_N`` of ``afkeep_and2dr_1`` had one off-track access point because its
+       own Metal2 was written as OBS, and ``A_N`` sat in a Metal2 pocket
+       shorter than the minimum area allows. The pin checker passed both.
+     - serious
+     - A pin net's own Metal2 is part of its PORT, every landing keeps its
+       Metal2 pad clear and a run of 0.72 um along its track, and each pin needs
+       two on-track access points in R0 and MX.
+     - ``tests/test_lef.py``, ``tests/test_pins.py`` and ``make pinaccess``
+       (in CI), with the figures in ``runs/issue11.md``. Only 4 of the 32
+       tracks cross ``afkeep_and2dr_1`` free of Metal2 over its whole height,
+       which stays open in ``signoff/pending``.
+   * - P2, C3
+     - The power grid's via pads on the rails came 0.115 um from a cell Metal2
+       strap, and a strap 0.43 um from the edge still fails rule M2.e beside
+       the grid's wide pads.
+     - serious
+     - No cell Metal2 within 0.46 um of the top and bottom edges.
+     - ``test_no_cell_metal2_in_the_edge_bands`` in ``tests/test_build.py`` on
+       every cell. The routed check of a block with the kit's grid is pending
+       with the block.
+   * - P3
+     - The template declared its site but not its tracks, and ``make test``
+       on a fresh clone stopped at a missing pytest.
+     - minor
+     - ``lef/afkeep_tracks.tcl`` is written from the template, and ``make`` and
+       ``make test`` build the virtual environment when it is missing.
+     - The ``rebuilt`` check of ``lef/afkeep_tracks.tcl`` in
+       ``signoff/afkeep.toml``, and ``.ci/run`` on a clean clone.
+   * - C4
+     - With antenna figures in the LEF, the flow would repair antennas with the
+       kit's diode cell on the kit's site and break the block's rows or LVS.
+     - serious
+     - Antenna repair is switched off with the other netlist-changing steps,
+       and the block's ``check_antennas`` result is reported only.
+     - Not yet built: the block and its LVS are pending.

@@ -4,8 +4,8 @@ Cell template
 Every Afkeep cell is drawn on one template of its own, taller than the kit's
 nine-track rows, so that each cell can carry two closed guard rings. The
 numbers below are defined once in ``afkeep/template.py``. The layout
-generators, the LEF writer and the block platform read them from there, and
-the table is written from the same module.
+generators, the cell router, the LEF and track writers and the pin checker read
+them from there, and the table is written from the same module.
 
 .. include:: template_numbers.rst
 
@@ -15,7 +15,16 @@ Rows and tracks
 A row is 13 tracks of 0.42 um. The site ``AfkeepSite`` is 0.48 um wide, so
 every cell width is a whole number of sites and the vertical tracks (Metal2
 and Metal4) lie on the site centres. The horizontal tracks (Metal1, Metal3 and
-Metal5) have offset 0, so the rails lie on the first and the last track.
+Metal5) have offset 0, so the rails lie on the first and the last track. The
+tracks are written for OpenROAD as ``make_tracks`` commands in
+``lef/afkeep_tracks.tcl``, a generated view beside the LEF, with both grids on
+every layer from Metal1 to Metal5.
+
+Pins take their Via1 landings in the pin band between the Metal1 of the two gate
+contact rows. Cell Metal2 keeps 0.46 um from the top and bottom edges. The kit's
+power grid drops via stacks onto the rails whose Metal2 pads cover the whole
+0.44 um rail width and run over 1 um, so the wide-metal spacing of 0.24 um
+(rule M2.e) applies beside them.
 
 The template was sized for the first cells. Below the NWell edge it leaves
 1.10 um for an NMOS finger, and above it 1.74 um for a PMOS finger, after the

@@ -14,20 +14,19 @@ places the same devices. Every view is rebuilt from source and judged by `signof
 
 ## Setting up
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, KLayout, Magic and
-Netgen on the path, and the `signoff` command. Python packages go into a virtual
-environment:
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, KLayout, Magic,
+Netgen and OpenROAD on the path, OpenROAD-flow-scripts under `FLOW_HOME` (for the
+kit platform's technology LEF), and the `signoff` command. `make` and `make test`
+build the Python virtual environment `.venv` from `requirements.txt` when it is
+missing, so these two commands do all the set-up:
 
-    python3.11 -m venv .venv
-    .venv/bin/pip install -r requirements.txt
-
-## Building and testing
-
-    make          # build every view into build/ and run signoff on the library
+    make          # build every view into build/, run the pin-access check and signoff
     make test     # run the tests
 
 `make update` copies rebuilt views over the committed ones after a generator has
-changed. Only a last line of `SIGNOFF PASS` from `signoff run` means that the library
+changed. `make pinaccess` places every row cell in R0 and MX rows and checks with
+OpenROAD's pin access that each signal pin has two access points on track.
+Only a last line of `SIGNOFF PASS` from `signoff run` means that the library
 is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of
 open items in `signoff/pending`, which also names every cell, study and fault of the
 specification that is not built yet.
