@@ -92,3 +92,10 @@ pex, lef, original, rebuilt, logic and spec as before.
 
 The figures come from `build/signoff/afkeep/spec/values.csv` of that run, made on
 eight cores.
+
+## CI
+
+`bash .ci/run` in a fresh clone of commit 2ed95db with an empty HOME, held to two
+cores, passed in 163 s: install 8 s, `make test` 40 s (198 tests), then `make`
+(views, pin access and signoff) 115 s. Its last signoff line was
+`SIGNOFF OPEN afkeep (not signed off): 9 passed; open: routed, liberty, arcs`.
