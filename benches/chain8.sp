@@ -86,9 +86,33 @@ foreach stage 1 2 3 4 5 6 7 8
 end
 let both_rails_fraction = both / supply
 
+* equation 3.14 at stage 4, third true wave
+* R falls in every wave and X only in true ones, so this is R's fifth fall. X
+* precharges only once R and its inputs (y3) are low, so its pullup is timed from
+* the later of the two, and pullup_waits_for_r says which (1 for R).
+meas tran in4r when v(y3)=$&half rise=3
+meas tran in4f when v(y3)=$&half fall=3
+meas tran x4f when v(x4.x)=$&half fall=3
+meas tran x4r when v(x4.x)=$&half rise=3
+meas tran r4f when v(x4.r)=$&half fall=5
+meas tran y4r when v(y4)=$&half rise=3
+meas tran y4f when v(y4)=$&half fall=3
+
+let pullup_waits_for_r = r4f gt in4f
+let pullup_start = pullup_waits_for_r * r4f + (1 - pullup_waits_for_r) * in4f
+let pulldown_x_ps = (x4f - in4r) * 1e12
+let rise_inv_ps = (y4r - x4f) * 1e12
+let pullup_x_ps = (x4r - pullup_start) * 1e12
+let fall_inv_ps = (y4f - x4r) * 1e12
+let reset_after_input_ps = (r4f - in4f) * 1e12
+let stage_margin_ps = pulldown_x_ps + rise_inv_ps - pullup_x_ps - fall_inv_ps
+
 print latency_y_ps latency_yn_ps
 print width1_y_ps width8_y_ps width1_yn_ps width8_yn_ps
 print width_ratio_y width_ratio_yn
 print both_rails_fraction
+print pulldown_x_ps rise_inv_ps pullup_x_ps fall_inv_ps
+print pullup_waits_for_r reset_after_input_ps
+print stage_margin_ps
 .endc
 .end

@@ -3,7 +3,7 @@ Design review
 
 The findings below come from the design review of the architecture, its second
 reading, three later cases of a second review of the plan (R1 to R3), and the
-review of the plan after the first cells were measured (P1 to P3, C3 and C4). Each is
+review of the plan after the first cells were measured (P1 to P3 and C1 to C5). Each is
 kept with the test or run that covers it. Where that test does not exist yet, the
 row says so, and the item stands in ``signoff/pending``.
 
@@ -168,3 +168,32 @@ row says so, and the item stands in ``signoff/pending``.
      - Antenna repair is switched off with the other netlist-changing steps,
        and the block's ``check_antennas`` result is reported only.
      - Not yet built: the block and its LVS are pending.
+   * - C1
+     - An output inverter skewed towards a fast rising output lengthens its
+       falling edge, and with the lockout that edge is in the pulse, so pulses
+       grow along a chain.
+     - serious
+     - The output inverter is symmetric or leans to its NMOS (it leans to its
+       NMOS in ``afkeep_and2dr_1``), and the latency target stays a goal while
+       the chain rows bind.
+     - ``chain8`` prints the four terms of equation 3.14 at stage 4, and the
+       row ``chain8_stage_margin`` holds their margin at or above 0 ps at tt
+       and ss. ``chain8_mixed`` carries the same rows on the false rail. Both
+       at fs are pending.
+   * - C2
+     - No bench changed a gate's code from one wave to the next, so an inner
+       node left low by one wave never met the next.
+     - serious
+     - ``seq2`` drives one cell through all 16 two-wave sequences from
+       independent sources.
+     - ``seq2`` at tt and ss in ``signoff/afkeep.toml`` (row ``seq2_quiet``),
+       figures in ``runs/and2dr_benches.md``. At fs it is pending.
+   * - C5
+     - Gating the lockout of X_N by A_N and B_N leaves no legal code in which
+       X_N stands with its lockout cut and its pulldown off, and loads rail A
+       more than A_N.
+     - moderate
+     - Each lockout device is gated by the rail of the device next to VSS on
+       its path, and a dummy gate evens the two rails of a pair.
+     - Not yet built: ``afkeep_and2dr_1`` still has the earlier lockout, and
+       the change stands in ``signoff/pending``.
