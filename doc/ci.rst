@@ -11,8 +11,10 @@ OpenROAD and ``signoff`` on the path, the kit under ``PDK_ROOT`` and
 OpenROAD-flow-scripts under ``FLOW_HOME``.
 
 The stage times below were measured on two cores (``taskset -c 0,1``) in a fresh
-clone with an empty HOME, in the run recorded in ``runs/issue11.md``. The tests
-now build every cell once, which takes most of their time.
+clone with an empty HOME, in the run recorded in ``runs/and2dr_benches.md``. The
+tests build every cell once, which takes most of their time. The signoff stage
+spends most of its time in the benches (``chain8``, ``chain8_mixed``, ``seq2`` and
+``kit_and2``), which took 152 s of it.
 
 .. list-table::
    :header-rows: 1
@@ -25,16 +27,16 @@ now build every cell once, which takes most of their time.
      - 8
    * - Tests
      - 2
-     - 40
+     - 41
    * - Layouts, views and pin access
      - 3
      - about 45
    * - signoff, library configuration
      - 14
-     - about 70
+     - about 150
    * - Whole run
      - 60
-     - 163
+     - 242
 
 The routing of ``afkeep_and2dr_1`` takes most of the layout stage, and it is run
 twice, once in the tests and once in ``make``. It follows a fixed net order with
