@@ -143,6 +143,19 @@ wider than the reset loop shrinks over the first stages and one much narrower do
 not fire at ss. The rows hold the pulse width after stage 8 within 10 % of the width
 after stage 1 on each rail, no stage with both rails high together, and a latency
 per stage below 300 ps, a target of the library's own for waves 1.0 ns apart.
+At stage 4 it also prints the four terms of equation 3.14 of the dissertation
+(pulldown and pullup of X, rise and fall of the output inverter), and their margin
+must not be negative.
+
+``benches/chain8_mixed.sp`` crosses the rails between stages, so that every stage
+after the first sees a false wave with the codes (A, B) = (1, 0) and (0, 1) in turn,
+and holds the rows of chain8 on the false rail. ``benches/seq2.sp`` drives one cell
+from two independent shaped sources through all 16 two-wave sequences of input
+codes, and the rail that must stay quiet in each wave may rise to at most 10 % of
+VDD. ``benches/kit_and2.sp`` drives the kit's ``sg13g2_and2_1`` from the shaped pulse
+of chain8 into the load of a chain8 stage, and a goal holds the latency per stage
+of ``afkeep_and2dr_1`` to no more than that cell's mean delay. The figures are in
+``runs/and2dr_benches.md``.
 
 Cells still to be built
 -----------------------
