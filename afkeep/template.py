@@ -74,9 +74,12 @@ PAD_ROWS = tuple((round(row[0] - PAD_ROW_MARGIN, 3), round(row[1] + PAD_ROW_MARG
 METAL2_EDGE_BAND = round(RAIL_WIDTH / 2 + tech.METAL2_WIDE_SPACE, 3)
 
 
+def tracks(width):
+    """x of every vertical track over a cell of this width."""
+    return [round(VERTICAL_OFFSET + index * VERTICAL_PITCH, 3) for index in range(round(width / VERTICAL_PITCH))]
+
+
 def inner_tracks(width):
     """x of the vertical tracks over a cell from which its pins are reached."""
-    first = VERTICAL_OFFSET + PIN_TRACK_MARGIN * VERTICAL_PITCH
-    last = width - VERTICAL_OFFSET - PIN_TRACK_MARGIN * VERTICAL_PITCH
-    count = round((last - first) / VERTICAL_PITCH) + 1
-    return [round(first + index * VERTICAL_PITCH, 3) for index in range(max(count, 0))]
+    found = tracks(width)
+    return found[PIN_TRACK_MARGIN:len(found) - PIN_TRACK_MARGIN]

@@ -59,3 +59,8 @@ def test_track_file_refuses_a_layer_without_a_direction(monkeypatch):
     monkeypatch.setattr(t, "VERTICAL_LAYERS", ("Metal2",))
     with pytest.raises(ValueError, match="Metal4"):
         tracks.commands()
+
+
+def test_tracks_over_a_cell():
+    assert t.tracks(2.4) == [0.24, 0.72, 1.2, 1.68, 2.16]
+    assert t.inner_tracks(0.96) == []

@@ -132,9 +132,8 @@ def draw_rows(canvas, circuit, p_chains, n_chains, order, inputs, outputs, attem
     costly = [(layer, 0, low, canvas.width, high, PAD_ROW_COST) for layer in ("Metal1", "Metal2")
               for low, high in t.PAD_ROWS]
     costly.append(("Metal2", 0, 0, canvas.width, t.HEIGHT, METAL2_COST))
-    all_tracks = [t.VERTICAL_OFFSET + index * t.VERTICAL_PITCH for index in range(round(canvas.width / t.SITE_WIDTH))]
     band = t.METAL2_EDGE_BAND
     keepouts = [("Metal2", 0, 0, canvas.width, band), ("Metal2", 0, t.HEIGHT - band, canvas.width, t.HEIGHT)]
     router.route_all(canvas, canvas.width, t.HEIGHT, order, keepouts, costly, attempts=attempts, pins=pins,
-                     directions=dict.fromkeys(outputs, "OUTPUT"), tracks=(all_tracks, METAL2_CLEAN_TRACK))
+                     directions=dict.fromkeys(outputs, "OUTPUT"), tracks=(t.tracks(canvas.width), METAL2_CLEAN_TRACK))
     return chains

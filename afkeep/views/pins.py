@@ -194,8 +194,7 @@ def crossings(macro):
     blocking = obstacles(macro, None)
     height = macro["height"]
     band = (unit(t.PIN_BAND[0]), unit(t.PIN_BAND[1]))
-    tracks = [unit(t.VERTICAL_OFFSET) + index * unit(t.VERTICAL_PITCH)
-              for index in range(macro["width"] // unit(t.VERTICAL_PITCH))]
+    tracks = [unit(track) for track in t.tracks(micron(macro["width"]))]
     whole, middle = [], []
     for track in tracks:
         found = runs(track, blocking, height)
