@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 BUILD := build
 SHELL := /bin/bash
 
-.PHONY: all views update pinaccess signoff test clean
+.PHONY: all views update pinaccess signoff sizing test clean
 
 all: views pinaccess signoff
 
@@ -31,6 +31,13 @@ pinaccess: views
 # signoff exits non-zero on SIGNOFF FAIL and SIGNOFF ERROR, and the log's last line is the verdict
 signoff: views
 	signoff run signoff/afkeep.toml 2>&1 | tee $(BUILD)/signoff-afkeep.log; test $${PIPESTATUS[0]} -eq 0
+	signoff run signoff/hardening.toml 2>&1 | tee $(BUILD)/signoff-hardening.log; test $${PIPESTATUS[0]} -eq 0
+
+# sizing runs of afkeep_and2dr_1 on the netlist that signoff extracted, so after make signoff; about
+# 25 minutes on two cores, and not part of all
+sizing: $(VENV)/installed
+	$(PYTHON) -m afkeep.studies.sizing --out $(BUILD)/sizing --jobs 2 --extracted $(BUILD)/signoff/afkeep/netlists \
+		--report runs/and2dr_sizing.md
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests

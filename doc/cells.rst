@@ -41,6 +41,13 @@ never start while an input that the node's pulldown needs is still high. With in
 held as levels the cell is therefore a static differential gate, and with pulses it
 fires once per wave and resets itself.
 
+X discharges through A over B. X_N discharges through A_N over B, sharing the B
+device with X, or through B_N over an always-on device. B or B_N is therefore the
+device next to VSS on every path, and each lockout device is gated by that rail: X
+has one lockout device on B, and X_N two in series on B and B_N. In the code
+A = 0, B = 1 the node X stands with its lockout cut and its pulldown off, held by its
+keeper alone, and X_N does the same in the code (1, 1).
+
 .. list-table::
    :header-rows: 1
 
@@ -48,62 +55,105 @@ fires once per wave and resets itself.
      - Gate
      - Role
      - Width (um)
-   * - MNB, MNA
-     - B, A
-     - pulldown of X, in series
-     - 1.00 each
-   * - MNBN, MNA
-     - B_N, A
-     - pulldown of X_N for A = 1, sharing MNA
+   * - MNA
+     - A
+     - pulldown of X, above the shared foot
+     - 1.10
+   * - MNAN
+     - A_N
+     - pulldown of X_N, above the shared foot
+     - 1.10
+   * - MNB
+     - B
+     - foot shared by both B paths
+     - 1.10 (two fingers)
+   * - MNBN, MNPAD
+     - B_N, VDD
+     - pulldown of X_N for B = 0, padded to two devices by the always-on MNPAD
+     - 1.10 each
+   * - MPLB
+     - B
+     - lockout of X
      - 1.00
-   * - MNAN, MNDUM
-     - A_N, VDD
-     - pulldown of X_N for A = 0, padded to two devices by the always-on MNDUM
-     - 1.00, 0.80
-   * - MPLA1, MPLB1 and MPLA2, MPLB2
-     - A, B
-     - two lockout stacks from VDD
-     - 1.74 each
-   * - MPPRE1, MPPRE2
+   * - MPPRE
      - R
-     - precharge of X, one at the foot of each lockout stack
-     - 1.74 each
+     - precharge of X, below the lockout
+     - 1.74
    * - MPRES1, MPRES2
      - VSS
-     - restorer of X behind the first lockout stack, two devices in series
+     - restorer of X behind the lockout, two devices in series
      - 0.15 each
    * - MPKEEP
      - X_N
      - keeper of X
      - 0.15
-   * - MNI, MPI
+   * - MPLBY1, MPLBN1 and MPLBY2, MPLBN2
+     - B, B_N
+     - two lockout stacks of X_N
+     - 0.95, 1.45 each
+   * - MPPREN1, MPPREN2
+     - R
+     - precharge of X_N, one below each lockout stack
+     - 1.74 each
+   * - MPRESN1, MPRESN2
+     - VSS
+     - restorer of X_N behind the first stack, two devices in series
+     - 0.15 each
+   * - MPKEEPN
      - X
-     - output inverter, skewed to fall fast
-     - 2.20 (two fingers), 1.74
+     - keeper of X_N
+     - 0.15
+   * - MNI, MPI and MNIN, MPIN
+     - X, X_N
+     - output inverters, leaning to the NMOS
+     - 2.20 (two fingers), 1.20
    * - MNR1, MNR2, MPR1, MPR2
      - Y, Y_N
      - reset NOR
      - 0.15, 0.15, 0.60, 0.60
 
-The X_N side repeats the precharge, restorer and keeper devices with A_N and B_N.
-The pulldown of X_N puts the A_N device above the always-on device, so that the
-always-on device does not load X_N with the node between them.
+B drives 2.9 um of lockout PMOS (MPLB and both MPLBY) and B_N the same width
+(both MPLBN), and each drives one 1.1 um NMOS, so the two rails of the pair load
+their driver alike. MPLBN sits between two PMOS of the stack, so B_N still takes
+more charge than B (``and2_figures``, in the figures below). A and A_N each drive
+one NMOS only.
 
-The sizes meet the stage condition of the dissertation (equation 3.14) with margin:
-a pulse wider than the reset loop shrinks at every stage until it reaches the loop
-width. In the sizing runs on the schematic, a single restorer of the minimum width
-pulled X back up as soon as a short input pulse fell, so the restorer is two
-minimum devices in series, and widening the lockout devices bought more margin per
-picosecond of latency than any other device, so they are two PMOS fingers wide.
-Those sizing runs were made on scratch decks that are not kept.
+The sizes were chosen by sizing runs on netlists extracted from the layout, with the
+widths of each set written into its transistors. ``runs/and2dr_sizing.md``
+(``make sizing``) repeats them on the final layout. Against the set ``described``:
 
-The layout keeps the devices of X on the left and those of X_N on the right, with
-the output inverters and the reset NOR between them. Gates are contacted on the
-side of their row that faces the NWell edge, and GatPoly never crosses the guard
-strips, so every input that drives both an NMOS and a PMOS device is joined on
-Metal1. The wiring between devices is found by the maze router in
-``afkeep/layout/router.py`` on Metal1 and Metal2, in a fixed net order with which
-every net routes at the first attempt.
+* an inverter PMOS of 1.3 um (``rise_13``) shortens the latency, but the margin of
+  equation 3.14 turns negative at ss (-0.13 ps) and the width ratio of
+  ``chain8_mixed`` falls to 0.88 at tt;
+* at 1.1 um (``rise_11``) ``chain8_mixed`` takes 301.7 ps at ss, and at 0.95 um
+  (``rise_095``), which gives 14 to 23 ps of margin, it takes 322.4 ps;
+* an inverter NMOS of 2.0 um (``fall_20``) and a reset NOR of 0.3 um NMOS
+  (``reset_03``) lower the width ratio of ``chain8_mixed`` at tt to 0.885 and 0.873;
+* pulldowns of 0.9 um (``pulldown_09``, ``foot_09``) take ``chain8_mixed`` past
+  300 ps at ss;
+* lighter lockouts (``lockout_light``) would lighten B and B_N, but the pulses of the
+  false rail then grow along chain8 (width ratio 1.097 at tt).
+
+No set of these runs met every row at tt and ss, so the sizes stand where only the width ratio of
+``chain8_mixed`` misses, at tt and fs (``signoff/pending``).
+
+The restorer is two minimum devices in series because a single one pulled a
+partly discharged node back up as soon as a short input pulse fell, in the sizing
+runs of the earlier cell.
+
+The P row holds, from the left, the two lockout stacks of X_N folded about a shared
+VDD contact, the lockout stack of X, and the PMOS of the inverters and the reset
+NOR, with 1.1 um between the groups for wires. The N row holds the pulldowns as one
+diffusion chain, whose two M regions are joined on Metal1 across the VSS contact of
+the shared foot, then the inverters and the NOR. Neighbouring gates on one net in a
+chain, such as the two MPLBY devices, share one gate contact.
+
+The wiring between devices is found by the maze router in
+``afkeep/layout/router.py`` on Metal1 and Metal2. Where a net finds no free path,
+it is routed over the nets in its way at a price, and those nets are routed again,
+up to 60 times. A piece of metal below the minimum area, such as a gate contact that
+a via lands on, keeps room to grow, and a gate contact that has no such room is left
+on Metal1. ``afkeep_and2dr_1`` routes at the first attempt in about 40 s.
 
 Wiring and pins
 ---------------
@@ -154,8 +204,18 @@ from two independent shaped sources through all 16 two-wave sequences of input
 codes, and the rail that must stay quiet in each wave may rise to at most 10 % of
 VDD. ``benches/kit_and2.sp`` drives the kit's ``sg13g2_and2_1`` from the shaped pulse
 of chain8 into the load of a chain8 stage, and a goal holds the latency per stage
-of ``afkeep_and2dr_1`` to no more than that cell's mean delay. The figures are in
-``runs/and2dr_benches.md``.
+of ``afkeep_and2dr_1`` to no more than that cell's mean delay.
+
+``benches/and2_figures.sp`` measures the input capacitance of every pin (the charge
+of a full ramp over VDD, with every other rail low), the energy of one wave and the
+leakage in every held code, beside ``sg13g2_and2_1`` under the same load. A pin
+whose ramp fires the cell on its own (B_N, through the always-on pad) has the charge
+of that switching in its figure. An AC analysis of B checks the capacitance figure.
+``stage_hand`` works the pulldown term of equation 3.14 out from the capacitance on
+X and its discharge current, and two goals hold it within 0.65 to 1.25 of the term
+that chain8 prints. ``benches/hold.sp`` holds every code as levels, and every code's
+wave followed by idle inputs, for 20 us, in ``signoff/hardening.toml`` at tt, ss and
+fs.
 
 Cells still to be built
 -----------------------
@@ -188,6 +248,47 @@ one. This was worked out from the template numbers and was not laid out.
 Figures
 -------
 
-``runs/issue3.md`` records the chain8 figures after extraction at tt and ss, the
-areas beside ``sg13g2_inv_1`` and ``sg13g2_and2_1``, and the run that made them.
-``runs/issue11.md`` records chain8 again after the cells were re-routed.
+The table compares ``afkeep_and2dr_1`` before and after the smallest lockout, on
+the extracted netlists. The earlier cell's figures come from ``runs/and2dr_benches.md``
+(CI run at commit 0a55754), ``runs/and2_figures.md`` and ``runs/fs_and_holds.md``
+(both at commit 4ae5bc5), and the present cell's from ``runs/issue12.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Earlier cell
+     - Present cell
+     - ``sg13g2_and2_1``
+   * - Area (um2)
+     - 83.9
+     - 83.9
+     - 9.07
+   * - Latency per stage, chain8, tt / ss (ps)
+     - 166.9 / 273.3
+     - 164.5 / 268.2
+     - 164.9 at ss (mean delay)
+   * - Latency per stage, chain8_mixed, tt / ss (ps)
+     - 169.2 / 274.1
+     - 177.2 / 290.6
+     -
+   * - Stage margin, tt / ss (ps)
+     - 13.0 / 25.2
+     - 0.29 / 0.13
+     -
+   * - Input capacitance A / A_N / B / B_N at tt (fF)
+     - 5.77 / 10.00 / 6.17 / 5.38
+     - 1.32 / 1.41 / 6.61 / 6.62
+     - 1.89 / 2.05 (A / B)
+   * - Energy per wave at tt (fJ)
+     - 75.3
+     - 66.9
+     - 32.4 (one rise and one fall)
+   * - Leakage, inputs idle, at tt (nA)
+     - 0.55
+     - 0.41
+     - 0.096
+
+In the earlier cell A_N fired the cell on its own, and in the present one B_N does,
+so those two figures hold the charge of a wave. ``runs/issue3.md`` and
+``runs/issue11.md`` record the earlier figures of the first cells.

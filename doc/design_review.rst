@@ -31,7 +31,9 @@ row says so, and the item stands in ``signoff/pending``.
      - serious
      - Weak restorer PMOS behind the lockout holds both dynamic nodes while
        the inputs are idle.
-     - Not yet tested: the idle standby row and the adder's idle case are
+     - ``hold`` in ``signoff/hardening.toml`` holds the outputs within 10 %
+       of VDD for 20 us after one wave of each code, at ss and fs (row
+       ``hold_standby``). The 100 us rows and the adder's idle case are
        pending.
    * - L3
      - The dropped-keeper fault, planted at tt and ss only, cannot fail.
@@ -39,8 +41,10 @@ row says so, and the item stands in ``signoff/pending``.
      - The fault removes the keeper of X, is declared in the hardening
        configuration with fs among its corners, and the evaluation hold runs
        every input code.
-     - Not yet built: hardening configuration, evaluation hold and the fault
-       are pending.
+     - ``signoff/hardening.toml`` runs at tt, ss and fs, and its ``hold``
+       bench holds every input code for 20 us (row ``hold_evaluation``), X
+       alone by its keeper in the code A = 0, B = 1. The fault itself and the
+       100 us rows are pending.
    * - L4
      - A low pulse-width bias locks the pipeline or widens pulses past the
        wave spacing.
@@ -178,16 +182,18 @@ row says so, and the item stands in ``signoff/pending``.
        the chain rows bind.
      - ``chain8`` prints the four terms of equation 3.14 at stage 4, and the
        row ``chain8_stage_margin`` holds their margin at or above 0 ps at tt
-       and ss. ``chain8_mixed`` carries the same rows on the false rail. Both
-       at fs are pending.
+       and ss in ``signoff/afkeep.toml`` and at fs in
+       ``signoff/hardening.toml``. ``chain8_mixed`` carries the same rows on
+       the false rail in both. The bench ``stage_hand`` checks the pulldown
+       term against a hand value.
    * - C2
      - No bench changed a gate's code from one wave to the next, so an inner
        node left low by one wave never met the next.
      - serious
      - ``seq2`` drives one cell through all 16 two-wave sequences from
        independent sources.
-     - ``seq2`` at tt and ss in ``signoff/afkeep.toml`` (row ``seq2_quiet``),
-       figures in ``runs/and2dr_benches.md``. At fs it is pending.
+     - ``seq2`` at tt and ss in ``signoff/afkeep.toml`` and at fs in
+       ``signoff/hardening.toml`` (row ``seq2_quiet``).
    * - C5
      - Gating the lockout of X_N by A_N and B_N leaves no legal code in which
        X_N stands with its lockout cut and its pulldown off, and loads rail A
@@ -195,5 +201,7 @@ row says so, and the item stands in ``signoff/pending``.
      - moderate
      - Each lockout device is gated by the rail of the device next to VSS on
        its path, and a dummy gate evens the two rails of a pair.
-     - Not yet built: ``afkeep_and2dr_1`` still has the earlier lockout, and
-       the change stands in ``signoff/pending``.
+     - ``afkeep_and2dr_1`` has the lockout of X on B and of X_N on B and
+       B_N. The ``hold`` bench holds every code, so X stands on its keeper in
+       (0, 1) and X_N in (1, 1). ``and2_figures`` measures the capacitance of
+       every input, and ``doc/cells.rst`` gives B and B_N side by side.

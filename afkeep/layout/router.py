@@ -30,8 +30,14 @@ PAD = {  # half sizes (x, y) of the via pads, end caps along y ("v") or x ("h")
     ("Metal2", "h"): (VIA_HALF + tech.METAL2_ENDCAP_VIA1, VIA_HALF + tech.METAL2_ENCLOSES_VIA1),
 }
 VIA_COST = 1.5
+# a route that may pass other nets' wires pays this for each grid point it takes from them
+SOFT_COST = 2.0
+# and each grid point where routes have met costs this much more to every later route
+HISTORY_COST = 0.5
+RIP_LIMIT = 60
 # a Metal2 wire that leaves a pin landing must reach the layer's minimum area
 LEAVING_RUN = tech.METAL2_AREA / tech.METAL2_WIDTH
+RESERVED_RUN = LEAVING_RUN
 TURN_COST = 0.4
 EDGE_MARGIN = {"Metal1": tech.METAL1_SPACE / 2, "Metal2": tech.METAL2_SPACE / 2}
 
@@ -64,16 +70,18 @@ class Router:
         self.along = {layer: (along or {}).get(layer, (1.0, 1.0)) for layer in LAYERS}
         self.tracks = (np.array(tracks[0]), tracks[1]) if tracks else None
         self.ys = np.array(sorted(value for value in ys if 0 <= value <= height))
-        self.keepouts = list(keepouts)
+        self.keepouts = [(*keepout, None) for keepout in keepouts]  # the last field is the net that reserved it
         self.directions = directions or {}
         self.factor = {layer: np.ones((len(self.xs), len(self.ys))) for layer in LAYERS}
         for layer, x0, y0, x1, y1, factor in costly:
             self.factor[layer][self._cells(x0, y0, x1, y1)] *= factor
         self.cost = self.factor
+        self.history = {layer: np.zeros((len(self.xs), len(self.ys))) for layer in LAYERS}
         self.vias = []  # (net, x, y, metal1 pad, metal2 pad) of the vias planned so far
         self.wires = []  # (net, layer, points) planned so far
         self.planned = []  # (net, layer, left, bottom, right, top) of the planned metal
         self.pins = []  # (net, left, bottom, right, top) of each pin access point
+        self.tight = self._tight()  # (net, layer, left, bottom, right, top) of small pieces with no room to grow
 
     def _cells(self, x0, y0, x1, y1):
         """Index ranges of grid nodes strictly inside a box."""
@@ -83,8 +91,9 @@ class Router:
         j1 = int(np.searchsorted(self.ys, y1 - 1e-6, side="right"))
         return slice(i0, i1), slice(j0, j1)
 
-    def _blocked(self, net, layer, half_x, half_y):
-        """Nodes where a rectangle of these half sizes, centred there, would come too close to another net."""
+    def _blocked(self, net, layer, half_x, half_y, planned=True):
+        """Nodes where a rectangle of these half sizes, centred there, would come too close to another net;
+        without planned, only to the cell's own shapes and the fixed keepouts."""
         blocked = np.zeros((len(self.xs), len(self.ys)), dtype=bool)
         margin = EDGE_MARGIN[layer]
         blocked[self.xs < margin + half_x, :] = True
@@ -93,17 +102,105 @@ class Router:
             blocked[:, self.ys < margin + half_y] = True
             blocked[:, self.ys > self.height - margin - half_y] = True
         threshold, wide_space = WIDE[layer]
-        for owner, box_layer, left, bottom, right, top in self.canvas.metal + self.planned:
+        shapes = self.canvas.metal + (self.planned if planned else [])
+
+        def is_wide(left, bottom, right, top):
+            return min(right - left, top - bottom) >= threshold or left <= 1e-6 or right >= self.width - 1e-6
+
+        # a wire closer to wide metal of its own net than the spacing is joined to it, so it keeps the wide
+        # spacing from other nets
+        merging = np.zeros_like(blocked)
+        for owner, box_layer, left, bottom, right, top in shapes:
+            if box_layer == layer and owner == net and owner is not None and is_wide(left, bottom, right, top):
+                reach = SPACE[layer]
+                merging[self._cells(left - half_x - reach, bottom - half_y - reach, right + half_x + reach,
+                                    top + half_y + reach)] = True
+        for owner, box_layer, left, bottom, right, top in shapes:
             if box_layer != layer or (owner == net and owner is not None):
                 continue
-            wide = min(right - left, top - bottom) >= threshold or left <= 1e-6 or right >= self.width - 1e-6
-            space = wide_space if wide else SPACE[layer]
+            space = wide_space if is_wide(left, bottom, right, top) else SPACE[layer]
             blocked[self._cells(left - space - half_x, bottom - space - half_y,
                                 right + space + half_x, top + space + half_y)] = True
-        for keep_layer, x0, y0, x1, y1 in self.keepouts:
-            if keep_layer == layer:
+            if merging.any():
+                area = self._cells(left - wide_space - half_x, bottom - wide_space - half_y,
+                                   right + wide_space + half_x, top + wide_space + half_y)
+                blocked[area] |= merging[area]
+        for keep_layer, x0, y0, x1, y1, owner in self.keepouts:
+            if keep_layer == layer and (owner is None or (planned and owner != net)):
                 blocked[self._cells(x0 - half_x, y0 - half_y, x1 + half_x, y1 + half_y)] = True
         return blocked
+
+    def _tight(self):
+        """The cell's own pieces below the minimum area that cannot grow clear of the other nets' shapes; a Via1
+        landing on one alone would leave an island too small, so routes must leave them on their own layer."""
+        found = []
+        for layer in LAYERS:
+            least = {"Metal1": tech.METAL1_AREA, "Metal2": tech.METAL2_AREA}[layer] / tech.DBU ** 2
+            space = round(SPACE[layer] / tech.DBU)
+            for net in sorted({owner for owner, box_layer, *_ in self.canvas.metal
+                               if box_layer == layer and owner is not None}):
+                others = self._shapes(layer, lambda owner: owner != net)
+                for polygon in self._region(net, layer).each():
+                    if polygon.area() >= least:
+                        continue
+                    if all(not _clear(trial, others, space)
+                           for trial in _candidates(polygon.bbox(), least - polygon.area())):
+                        box = polygon.bbox()
+                        found.append((net, layer, box.left * tech.DBU, box.bottom * tech.DBU, box.right * tech.DBU,
+                                      box.top * tech.DBU))
+        return found
+
+    def _room(self, net, soft):
+        """Plan the growth of each of the net's pieces below the minimum area, so that later routes keep clear
+        of it; a piece with no room fails the route. A soft route judges the room against the cell's own shapes
+        only, and its growth then counts among what it passes."""
+        for layer in LAYERS:
+            least = {"Metal1": tech.METAL1_AREA, "Metal2": tech.METAL2_AREA}[layer] / tech.DBU ** 2
+            space = round(SPACE[layer] / tech.DBU)
+            own = self._shapes(layer, lambda owner: owner == net, planned=True)
+            others, keep = self._others(net, layer)
+            if not soft:
+                others += self._shapes(layer, lambda owner: owner != net, planned=True)
+            for polygon in own.merged().each():
+                if polygon.area() >= least:
+                    continue
+                for trial in _candidates(polygon.bbox(), least - polygon.area()):
+                    if _clear(trial, others, space) and keep.overlapping(db.Region(trial)).is_empty():
+                        self.planned.append((net, layer, trial.left * tech.DBU, trial.bottom * tech.DBU,
+                                             trial.right * tech.DBU, trial.top * tech.DBU))
+                        break
+                else:
+                    raise RoutingError(f"{self.canvas.name}: a piece of net {net} on {layer} at {polygon.bbox()} "
+                                       "has no room to reach the minimum area", net)
+
+    @staticmethod
+    def _bridge(pair, layer, others, keep):
+        """Boxes over a gap between two pieces of a net that overlap both by a wire's width, or half of it, and
+        keep clear of others and out of keep: one box across the gap, or an L of two boxes around its corner."""
+        least = round(WIDTH[layer] / tech.DBU)
+        space = round(SPACE[layer] / tech.DBU)
+        gap = pair.bbox()
+        choices = [[gap.enlarged(reach, reach)] for reach in (least, least // 2)]
+        first, second = pair.first, pair.second
+        if first.dx() == 0 and second.dx() == 0:
+            # facing vertical edges that do not overlap along y: run along the lower piece, then up the other
+            left, right = sorted((first, second), key=lambda edge: edge.x1)
+            (low, high) = (right, left) if max(right.y1, right.y2) <= min(left.y1, left.y2) else (left, right)
+            bottom, top = max(low.y1, low.y2) - least, min(high.y1, high.y2) + least
+            if low is right:
+                choices.append([db.Box(left.x1 - least, bottom, right.x1, bottom + least),
+                                db.Box(left.x1 - least, bottom, left.x1, top)])
+                choices.append([db.Box(left.x1, top - least, right.x1 + least, top),
+                                db.Box(right.x1, bottom, right.x1 + least, top)])
+            else:
+                choices.append([db.Box(left.x1, bottom, right.x1 + least, bottom + least),
+                                db.Box(right.x1, bottom, right.x1 + least, top)])
+                choices.append([db.Box(left.x1 - least, top - least, right.x1, top),
+                                db.Box(left.x1 - least, bottom, left.x1, top)])
+        for boxes in choices:
+            if all(_clear(box, others, space) and keep.overlapping(db.Region(box)).is_empty() for box in boxes):
+                return boxes
+        return None
 
     def _terminals(self, net):
         """Groups of touching boxes of the net, each as a list of (layer, box)."""
@@ -129,27 +226,44 @@ class Router:
             found.setdefault(find(index), []).append(item)
         return list(found.values())
 
-    def route(self, net, access=None):
-        """Route a net; access = (tracks, bottom, top, count) adds count pin access points on distinct tracks."""
+    def route(self, net, access=None, soft=False):
+        """Route a net; access = (tracks, bottom, top, count) adds count pin access points on distinct tracks.
+
+        With soft, the route may pass the wires of nets routed before, at SOFT_COST for each grid point that it
+        takes from them, and the names of the nets that it passes are returned so that they can be routed
+        again."""
         terminals = self._terminals(net)
         if len(terminals) < 2 and not access:
-            return
-        free, via_ok = {}, {}
+            return set()
         self.cost = dict(self.factor, Metal2=self.factor["Metal2"] * self._clean_penalty())
+        free, orientation, penalty = {}, {}, {}
         for layer in LAYERS:
             half = WIDTH[layer] / 2
-            free[layer] = ~self._blocked(net, layer, half, half)
-        orientation = {}
-        for layer in LAYERS:
+            free[layer] = ~self._blocked(net, layer, half, half, planned=not soft)
+            if soft:
+                penalty[layer] = free[layer] & self._blocked(net, layer, half, half)
             for kind in "vh":
-                orientation[(layer, kind)] = ~self._blocked(net, layer, *PAD[(layer, kind)])
+                orientation[(layer, kind)] = ~self._blocked(net, layer, *PAD[(layer, kind)], planned=not soft)
         spaced = np.ones((len(self.xs), len(self.ys)), dtype=bool)
+        others = np.zeros_like(spaced)
         reach = tech.VIA1 + tech.VIA1_SPACE
-        for _, x, y, _, _ in self.vias:
-            spaced[self._cells(x - reach, y - reach, x + reach, y + reach)] = False
+        for owner, x, y, _, _ in self.vias:
+            area = self._cells(x - reach, y - reach, x + reach, y + reach)
+            if soft and owner != net:
+                others[area] = True
+            else:
+                spaced[area] = False
+        for owner, layer, left, bottom, right, top in self.tight:
+            if owner == net:
+                half_x, half_y = PAD[(layer, "h")]
+                spaced[self._cells(left - half_x, bottom - half_x, right + half_x, top + half_x)] = False
         via_ok = spaced & free["Metal1"] & free["Metal2"] & \
             (orientation[("Metal1", "v")] | orientation[("Metal1", "h")]) & \
             (orientation[("Metal2", "v")] | orientation[("Metal2", "h")])
+        if soft:
+            pads = [~self._blocked(net, layer, *PAD[(layer, kind)]) for layer in LAYERS for kind in "vh"]
+            penalty["via"] = via_ok & (others | penalty["Metal1"] | penalty["Metal2"] | ~((pads[0] | pads[1]) &
+                                                                                          (pads[2] | pads[3])))
 
         def nodes(group):
             found = set()
@@ -177,7 +291,7 @@ class Router:
         while remaining:
             targets = set().union(*remaining)
             try:
-                path = self._search(tree, targets, free, via_ok, net)
+                path = self._search(tree, targets, free, via_ok, net, penalty)
             except RoutingError:
                 raise RoutingError(f"{self.canvas.name}: net {net} could not join {len(remaining)} of its terminals "
                                    f"to the rest, first near {self._near(remaining[0])}", net) from None
@@ -186,11 +300,21 @@ class Router:
                 remaining.remove(group)
                 tree |= group
             tree |= set(path)
+            placed = len(self.vias)
             self._draw(path, net, orientation)
+            self._remember(path, penalty)
+            # the next paths of the net keep the via spacing from the vias just placed
+            for _, x, y, _, _ in self.vias[placed:]:
+                area = self._cells(x - reach, y - reach, x + reach, y + reach)
+                spaced[area] = False
+                via_ok[area] = False
         if access:
-            self._access(net, tree, free, orientation, spaced, *access)
+            self._access(net, tree, free, orientation, spaced, penalty, *access)
+        self._room(net, soft)
+        return self.clashes(net) if soft else set()
 
-    def _access(self, net, tree, free, orientation, spaced, tracks, bottom, top, count):
+
+    def _access(self, net, tree, free, orientation, spaced, penalty, tracks, bottom, top, count):
         """Extend the net on Metal1 to points where a Via1 can land on a track, and keep Metal2 clear there."""
         metal1_only = {"Metal1": free["Metal1"], "Metal2": np.zeros_like(free["Metal2"])}
         no_via = np.zeros_like(spaced)
@@ -211,10 +335,12 @@ class Router:
             if not targets:
                 raise RoutingError(f"{self.canvas.name}: net {net} has no free pin access point", net)
             try:
-                path = self._search({node for node in tree if node[0] == 0}, targets, metal1_only, no_via, net)
+                path = self._search({node for node in tree if node[0] == 0}, targets, metal1_only, no_via, net,
+                                    penalty)
             except RoutingError:
                 raise RoutingError(f"{self.canvas.name}: net {net} could not reach a pin access point", net) from None
             self._draw(path, net, orientation)
+            self._remember(path, penalty)
             tree |= set(path)
             _, i, j = path[-1]
             x, y = float(self.xs[i]), float(self.ys[j])
@@ -224,10 +350,10 @@ class Router:
             self.planned.append((net, "Metal1", x - half_x, y - half_y, x + half_x, y + half_y))
             self.pins.append((net, x - half_x, y - half_y, x + half_x, y + half_y))
             # keep the landing's Metal2 pad and a wire of the minimum area along the track clear of other nets
-            half_x, half_y = WIDTH["Metal2"] / 2, LEAVING_RUN / 2
+            half_x, half_y = WIDTH["Metal2"] / 2, RESERVED_RUN / 2
             reach = SPACE["Metal2"]
             self.keepouts.append(("Metal2", x - half_x - reach, y - half_y - reach, x + half_x + reach,
-                                  y + half_y + reach))
+                                  y + half_y + reach, net))
 
     def _leaves(self, free, i, j):
         """Whether a Metal2 wire of the minimum area, centred on node (i, j) along its track, is free."""
@@ -256,12 +382,20 @@ class Router:
             penalty[near, :] = factor
         return penalty
 
-    def _search(self, sources, targets, free, via_ok, net):
-        target_x = np.array([self.xs[i] for _, i, _ in targets])
-        target_y = np.array([self.ys[j] for _, _, j in targets])
+    def _search(self, sources, targets, free, via_ok, net, penalty=None):
+        penalty = penalty or {}
+        # distance from every grid point to the nearest target, one row of targets at a time
+        rows = {}
+        for _, i, j in targets:
+            rows.setdefault(j, set()).add(i)
+        nearest = np.full((len(self.xs), len(self.ys)), np.inf)
+        for j, columns in rows.items():
+            across = np.abs(self.xs[:, None] - self.xs[sorted(columns)][None, :]).min(axis=1)
+            nearest = np.minimum(nearest, across[:, None] + np.abs(self.ys - self.ys[j])[None, :])
+        nearest = nearest.tolist()
 
         def estimate(i, j):
-            return float(np.min(np.abs(target_x - self.xs[i]) + np.abs(target_y - self.ys[j])))
+            return nearest[i][j]
 
         best = {}
         queue = []
@@ -290,11 +424,16 @@ class Router:
                     continue
                 step = (abs(self.xs[ni] - self.xs[i]) + abs(self.ys[nj] - self.ys[j])) * \
                     self.cost[LAYERS[layer]][ni, nj] * self.along[LAYERS[layer]][axis]
+                step += self.history[LAYERS[layer]][ni, nj]
+                if LAYERS[layer] in penalty and penalty[LAYERS[layer]][ni, nj]:
+                    step += SOFT_COST
                 turn = TURN_COST if direction not in (2, axis) else 0.0
                 self._push(queue, counter, best, came, (layer, ni, nj, axis), cost + step + turn, state,
                            estimate(ni, nj))
             if via_ok[i, j]:
-                self._push(queue, counter, best, came, (1 - layer, i, j, 2), cost + VIA_COST, state, estimate(i, j))
+                extra = SOFT_COST if "via" in penalty and penalty["via"][i, j] else 0.0
+                self._push(queue, counter, best, came, (1 - layer, i, j, 2), cost + VIA_COST + extra, state,
+                           estimate(i, j))
         raise RoutingError(f"{self.canvas.name}: net {net} could not be routed", net)
 
     @staticmethod
@@ -354,6 +493,52 @@ class Router:
                 half_x, half_y = PAD[(layer, kind)]
                 self.planned.append((net, layer, x - half_x, y - half_y, x + half_x, y + half_y))
 
+    def _remember(self, path, penalty):
+        """Make the grid points where a route passed other nets dearer for every later route."""
+        for layer, i, j in path:
+            if LAYERS[layer] in penalty and penalty[LAYERS[layer]][i, j]:
+                self.history[LAYERS[layer]][i, j] += HISTORY_COST
+
+    def clashes(self, net=None):
+        """The nets whose planned wires, vias or pin landings break the spacing to another net's, or with net,
+        the nets that clash with it."""
+        found = set()
+        boxes = sorted(self.planned, key=lambda item: item[2])
+        reach = max(WIDE[layer][1] for layer in LAYERS)
+        for index, (owner, layer, left, bottom, right, top) in enumerate(boxes):
+            for other, other_layer, other_left, other_bottom, other_right, other_top in boxes[index + 1:]:
+                if other_left > right + reach:
+                    break
+                if other == owner or other_layer != layer or (net is not None and net not in (owner, other)):
+                    continue
+                threshold, wide_space = WIDE[layer]
+                wide = min(right - left, top - bottom) >= threshold or \
+                    min(other_right - other_left, other_top - other_bottom) >= threshold
+                space = (wide_space if wide else SPACE[layer]) - 1e-6
+                if _distance(left, bottom, right, top, other_left, other_bottom, other_right, other_top) < space:
+                    found |= {owner, other}
+        for layer, x0, y0, x1, y1, owner in self.keepouts:
+            if owner is None:
+                continue
+            for other, box_layer, left, bottom, right, top in self.planned:
+                if other != owner and box_layer == layer and (net is None or net in (owner, other)) and \
+                        _gap(x0, x1, left, right) < -1e-6 and _gap(y0, y1, bottom, top) < -1e-6:
+                    found |= {owner, other}
+        reach = tech.VIA1 + tech.VIA1_SPACE - 1e-6
+        for (owner, x, y, _, _), (other, other_x, other_y, _, _) in itertools.combinations(self.vias, 2):
+            if owner != other and (net is None or net in (owner, other)) and abs(x - other_x) < reach and \
+                    abs(y - other_y) < reach:
+                found |= {owner, other}
+        return found - ({net} if net else set())
+
+    def rip(self, net):
+        """Take a net's wires, vias, pin landings and reserved runs out of the plan."""
+        self.planned = [item for item in self.planned if item[0] != net]
+        self.wires = [item for item in self.wires if item[0] != net]
+        self.vias = [item for item in self.vias if item[0] != net]
+        self.pins = [item for item in self.pins if item[0] != net]
+        self.keepouts = [item for item in self.keepouts if item[5] != net or item[5] is None]
+
     def commit(self):
         """Draw what was planned, then close each net's notches and grow its islands to the minimum area."""
         for net, layer, points in self.wires:
@@ -367,15 +552,31 @@ class Router:
             for net in sorted(routed):
                 self._close(net, layer)
                 self._grow(net, layer)
+                # a piece grown towards another piece of its net may leave a notch between them
+                self._close(net, layer)
 
     def _region(self, net, layer):
-        scale = 1 / tech.DBU
+        return self._shapes(layer, lambda owner: owner == net).merged()
+
+    def _others(self, net, layer):
+        """What a net's own fill must keep clear of: the other nets' metal, by the spacing, and the pin landings'
+        reserved runs of other nets and the fixed keepouts, which it may touch but not enter."""
+        keep = db.Region()
+        for keep_layer, x0, y0, x1, y1, owner in self.keepouts:
+            if keep_layer == layer and owner != net:
+                keep.insert(db.Box(round(x0 / tech.DBU), round(y0 / tech.DBU), round(x1 / tech.DBU),
+                                   round(y1 / tech.DBU)))
+        return self._shapes(layer, lambda owner: owner != net), keep
+
+    def _shapes(self, layer, chosen, planned=False):
+        """The cell's metal on a layer, with the planned metal too, of the owners that chosen picks, in database
+        units."""
         region = db.Region()
-        for owner, box_layer, left, bottom, right, top in self.canvas.metal:
-            if owner == net and box_layer == layer:
-                region.insert(db.Box(round(left * scale), round(bottom * scale), round(right * scale),
-                                     round(top * scale)))
-        return region.merged()
+        for owner, box_layer, left, bottom, right, top in self.canvas.metal + (self.planned if planned else []):
+            if box_layer == layer and chosen(owner):
+                region.insert(db.Box(round(left / tech.DBU), round(bottom / tech.DBU), round(right / tech.DBU),
+                                     round(top / tech.DBU)))
+        return region
 
     def _add(self, net, layer, region):
         for polygon in region.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
@@ -384,26 +585,30 @@ class Router:
                             box.top * tech.DBU, net=net)
 
     def _close(self, net, layer):
-        """Fill gaps narrower than the spacing between pieces of one net."""
+        """Fill gaps narrower than the spacing between pieces of one net, corner to corner as well."""
         region = self._region(net, layer)
         reach = round(SPACE[layer] / 2 / tech.DBU)
-        self._add(net, layer, region.sized(reach, reach, 2).sized(-reach, -reach, 2) - region)
+        fill = region.sized(reach, reach, 2).sized(-reach, -reach, 2) - region
+        closed = (region + fill).merged()
+        space = round(SPACE[layer] / tech.DBU)
+        others, keep = self._others(net, layer)
+        for pair in closed.space_check(space).each():
+            # a bridge that overlaps both pieces by a wire's width leaves no neck of its own
+            for box in self._bridge(pair, layer, others, keep) or []:
+                fill.insert(box)
+        self._add(net, layer, (fill - region).merged())
 
     def _grow(self, net, layer):
         """Lengthen pieces below the minimum area along their longer side, where that stays clear of other nets."""
         least = {"Metal1": tech.METAL1_AREA, "Metal2": tech.METAL2_AREA}[layer] / tech.DBU ** 2
-        others = db.Region()
-        for owner, box_layer, left, bottom, right, top in self.canvas.metal:
-            if owner != net and box_layer == layer:
-                others.insert(db.Box(round(left / tech.DBU), round(bottom / tech.DBU), round(right / tech.DBU),
-                                     round(top / tech.DBU)))
+        others, keep = self._others(net, layer)
         space = round(SPACE[layer] / tech.DBU)
         for polygon in self._region(net, layer).each():
             if polygon.area() >= least:
                 continue
             grown = None
             for trial in _candidates(polygon.bbox(), least - polygon.area()):
-                if others.interacting(db.Region(trial).sized(space - 1)).is_empty():
+                if _clear(trial, others, space) and keep.overlapping(db.Region(trial)).is_empty():
                     grown = trial
                     break
             if grown is None:
@@ -414,7 +619,9 @@ class Router:
 
 def route_all(canvas, width, height, nets, keepouts=(), costly=(), attempts=8, pins=None, directions=None,
               along=None, tracks=None):
-    """Route the nets in order; where one fails, start again with it first. Returns the order that worked.
+    """Route the nets in order. A net that finds no free path passes the nets in its way, and those are routed
+    again, up to RIP_LIMIT times; where that fails, start again with the failing net first. Returns the order
+    that worked.
 
     pins maps a net to the (tracks, bottom, top, count) of the pin access points that it needs.
     """
@@ -425,9 +632,26 @@ def route_all(canvas, width, height, nets, keepouts=(), costly=(), attempts=8, p
     failure = None
     for _ in range(attempts):
         router = Router(canvas, width, height, keepouts, costly, directions, along, tracks)
+        queue, rips = list(order), 0
         try:
-            for net in order:
-                router.route(net, pins.get(net))
+            while queue:
+                net = queue.pop(0)
+                try:
+                    router.route(net, pins.get(net))
+                    continue
+                except RoutingError as error:
+                    if error.net != net or rips >= RIP_LIMIT:
+                        raise
+                    router.rip(net)
+                    try:
+                        ripped = router.route(net, pins.get(net), soft=True)
+                    except RoutingError:
+                        raise error from None
+                rips += 1
+                for other in sorted(ripped):
+                    router.rip(other)
+                    if other not in queue:
+                        queue.append(other)
         except RoutingError as error:
             failure = error
             if error.net not in order:
@@ -443,19 +667,52 @@ def route_all(canvas, width, height, nets, keepouts=(), costly=(), attempts=8, p
                        f"{failure.net} failed last: {failure}", failure.net)
 
 
+def _clear(box, others, space):
+    """Whether a box keeps the spacing, measured as the rules measure it, from every shape of others."""
+    region = db.Region(box)
+    return others.interacting(region).is_empty() and region.separation_check(others, space).is_empty()
+
+
+def _distance(left, bottom, right, top, other_left, other_bottom, other_right, other_top):
+    """Distance between two boxes as the spacing rules measure it, negative where they overlap."""
+    across = _gap(left, right, other_left, other_right)
+    along = _gap(bottom, top, other_bottom, other_top)
+    if across < 0 and along < 0:
+        return max(across, along)
+    return math.hypot(max(across, 0.0), max(along, 0.0))
+
+
+def _gap(low, high, other_low, other_high):
+    """Distance between two intervals, negative where they overlap."""
+    return max(other_low - high, low - other_high)
+
+
 def _candidates(box, missing):
-    """Boxes that contain box and add at least the missing area, on a 5 nm grid: lengthened, widened, squared."""
+    """Boxes that contain box and add at least the missing area, on a 5 nm grid: lengthened, widened, grown
+    both ways, squared."""
     def up(value):
         return math.ceil(value / 5) * 5
+
+    def splits(growth):
+        return ((growth, 0), (0, growth), (up(growth / 2), up(growth / 2)))
+
+    def grown(dx, dy):
+        return [db.Box(box.left - left, box.bottom - bottom, box.right + right, box.top + top)
+                for left, right in splits(dx) for bottom, top in splits(dy)]
 
     found = []
     for length, other in ((box.height(), box.width()), (box.width(), box.height())):
         need = up(missing / other)
         vertical = length == box.height()
-        for low, high in ((need, 0), (0, need), (up(need / 2), up(need / 2))):
+        for low, high in splits(need):
             found.append(db.Box(box.left, box.bottom - low, box.right, box.top + high) if vertical
                          else db.Box(box.left - low, box.bottom, box.right + high, box.top))
-    side = up(math.sqrt(box.area() + missing))
+    least = box.area() + missing
+    for share in (0.25, 0.5, 0.75):
+        dx = up(share * missing / box.height())
+        dy = max(0, up(least / (box.width() + dx) - box.height()))
+        found.extend(grown(dx, dy))
+    side = up(math.sqrt(least))
     if side >= max(box.width(), box.height()):
         for x0 in (box.left, box.right - side):
             for y0 in (box.bottom, box.top - side):

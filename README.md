@@ -25,7 +25,10 @@ missing, so these two commands do all the set-up:
 
 `make update` copies rebuilt views over the committed ones after a generator has
 changed. `make pinaccess` places every row cell in R0 and MX rows and checks with
-OpenROAD's pin access that each signal pin has two access points on track.
+OpenROAD's pin access that each signal pin has two access points on track. `make`
+runs signoff on `signoff/afkeep.toml` (tt and ss) and on `signoff/hardening.toml`,
+which adds the fs corner and the hold benches. `make sizing` repeats the sizing runs
+of `afkeep_and2dr_1` on its extracted netlist and rewrites `runs/and2dr_sizing.md`.
 Only a last line of `SIGNOFF PASS` from `signoff run` means that the library
 is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of
 open items in `signoff/pending`, which also names every cell, study and fault of the
