@@ -10,6 +10,8 @@ the eight-core development machine, after extraction:
     signoff run signoff/afkeep.toml
     signoff run signoff/hardening.toml
 
+`bash .ci/run` on a fresh clone of that commit, held to two cores with an empty HOME,
+built the same layout and wrote the same values (631 s, both runs SIGNOFF OPEN).
 The values are from `build/signoff/afkeep/spec/values.csv`,
 `build/signoff/hardening/spec/values.csv` and the benches' `run.log` files.
 Each configuration missed one row, `chain8_mixed_width_yn`, at tt in
