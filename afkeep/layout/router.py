@@ -182,7 +182,9 @@ class Router:
         gap = pair.bbox()
         choices = [[gap.enlarged(reach, reach)] for reach in (least, least // 2)]
         first, second = pair.first, pair.second
-        if first.dx() == 0 and second.dx() == 0:
+        apart = first.dx() == 0 and second.dx() == 0 and (
+            max(first.y1, first.y2) <= min(second.y1, second.y2) or max(second.y1, second.y2) <= min(first.y1, first.y2))
+        if apart:
             # facing vertical edges that do not overlap along y: run along the lower piece, then up the other
             left, right = sorted((first, second), key=lambda edge: edge.x1)
             (low, high) = (right, left) if max(right.y1, right.y2) <= min(left.y1, left.y2) else (left, right)
@@ -311,7 +313,7 @@ class Router:
         if access:
             self._access(net, tree, free, orientation, spaced, penalty, *access)
         self._room(net, soft)
-        return self.clashes(net) if soft else set()
+        return self._clashes(net) if soft else set()
 
 
     def _access(self, net, tree, free, orientation, spaced, penalty, tracks, bottom, top, count):
@@ -499,9 +501,8 @@ class Router:
             if LAYERS[layer] in penalty and penalty[LAYERS[layer]][i, j]:
                 self.history[LAYERS[layer]][i, j] += HISTORY_COST
 
-    def clashes(self, net=None):
-        """The nets whose planned wires, vias or pin landings break the spacing to another net's, or with net,
-        the nets that clash with it."""
+    def _clashes(self, net):
+        """The other nets whose planned wires, vias or pin landings break the spacing to the net's."""
         found = set()
         boxes = sorted(self.planned, key=lambda item: item[2])
         reach = max(WIDE[layer][1] for layer in LAYERS)
@@ -509,7 +510,7 @@ class Router:
             for other, other_layer, other_left, other_bottom, other_right, other_top in boxes[index + 1:]:
                 if other_left > right + reach:
                     break
-                if other == owner or other_layer != layer or (net is not None and net not in (owner, other)):
+                if other == owner or other_layer != layer or net not in (owner, other):
                     continue
                 threshold, wide_space = WIDE[layer]
                 wide = min(right - left, top - bottom) >= threshold or \
@@ -521,15 +522,15 @@ class Router:
             if owner is None:
                 continue
             for other, box_layer, left, bottom, right, top in self.planned:
-                if other != owner and box_layer == layer and (net is None or net in (owner, other)) and \
+                if other != owner and box_layer == layer and net in (owner, other) and \
                         _gap(x0, x1, left, right) < -1e-6 and _gap(y0, y1, bottom, top) < -1e-6:
                     found |= {owner, other}
         reach = tech.VIA1 + tech.VIA1_SPACE - 1e-6
         for (owner, x, y, _, _), (other, other_x, other_y, _, _) in itertools.combinations(self.vias, 2):
-            if owner != other and (net is None or net in (owner, other)) and abs(x - other_x) < reach and \
+            if owner != other and net in (owner, other) and abs(x - other_x) < reach and \
                     abs(y - other_y) < reach:
                 found |= {owner, other}
-        return found - ({net} if net else set())
+        return found - {net}
 
     def rip(self, net):
         """Take a net's wires, vias, pin landings and reserved runs out of the plan."""
