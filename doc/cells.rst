@@ -66,11 +66,15 @@ keeper alone, and X_N does the same in the code (1, 1).
    * - MNB
      - B
      - foot shared by both B paths
-     - 1.10 (two fingers)
-   * - MNBN, MNPAD
-     - B_N, VDD
-     - pulldown of X_N for B = 0, padded to two devices by the always-on MNPAD
-     - 1.10 each
+     - 1.20 (two fingers)
+   * - MNBN
+     - B_N
+     - pulldown of X_N for B = 0
+     - 0.90
+   * - MNPAD
+     - VDD
+     - always-on device that pads the B_N path to two devices
+     - 1.10
    * - MPLB
      - B
      - lockout of X
@@ -113,29 +117,39 @@ keeper alone, and X_N does the same in the code (1, 1).
      - 0.15, 0.15, 0.60, 0.60
 
 B drives 2.9 um of lockout PMOS (MPLB and both MPLBY) and B_N the same width
-(both MPLBN), and each drives one 1.1 um NMOS, so the two rails of the pair load
-their driver alike. MPLBN sits between two PMOS of the stack, so B_N still takes
-more charge than B (``and2_figures``, in the figures below). A and A_N each drive
-one NMOS only.
+(both MPLBN), so the two rails of the pair load their driver nearly alike. B also
+drives the 1.2 um foot and B_N the 0.9 um MNBN, and ``and2_figures`` gives 6.75 fF
+on B against 6.24 fF on B_N at tt. A and A_N each drive one NMOS only.
 
 The sizes were chosen by sizing runs on netlists extracted from the layout, with the
 widths of each set written into its transistors. ``runs/and2dr_sizing.md``
 (``make sizing``) repeats them on the final layout. Against the set ``described``:
 
-* an inverter PMOS of 1.3 um (``rise_13``) shortens the latency, but the margin of
-  equation 3.14 turns negative at ss (-0.13 ps) and the width ratio of
-  ``chain8_mixed`` falls to 0.88 at tt;
-* at 1.1 um (``rise_11``) ``chain8_mixed`` takes 301.7 ps at ss, and at 0.95 um
-  (``rise_095``), which gives 14 to 23 ps of margin, it takes 322.4 ps;
+* an inverter PMOS of 1.3 um (``rise_13``) shortens the latency of chain8 to
+  155.4 ps at tt and 255.6 ps at ss, but the width ratio of ``chain8_mixed`` falls to
+  0.887 at fs;
+* at 1.1 um (``rise_11``) ``chain8_mixed`` takes 303.5 ps at ss, and at 0.95 um
+  (``rise_095``), which gives 9.7 to 18.8 ps of margin, it takes 324.1 ps;
 * an inverter NMOS of 2.0 um (``fall_20``) and a reset NOR of 0.3 um NMOS
-  (``reset_03``) lower the width ratio of ``chain8_mixed`` at tt to 0.885 and 0.873;
+  (``reset_03``) lower the width ratio of ``chain8_mixed`` at fs to 0.895 and 0.883;
 * pulldowns of 0.9 um (``pulldown_09``, ``foot_09``) take ``chain8_mixed`` past
-  300 ps at ss;
-* lighter lockouts (``lockout_light``) would lighten B and B_N, but the pulses of the
-  false rail then grow along chain8 (width ratio 1.097 at tt).
+  300 ps at ss (320.2 and 307.8 ps);
+* lighter lockouts (``lockout_light``) would lighten B and B_N, but the true rail of
+  chain8 narrows to 0.899 at ss and ``chain8_mixed`` to 0.881 at fs;
+* with the B branch of the earlier layout (``branch_foot_11``: MNBN and the foot at
+  1.1 um) the width ratio of ``chain8_mixed`` is 0.893 at tt and 0.852 at fs, and
+  with MNBN at 1.0 um (``branch_10``) or the foot alone at 1.1 um (``foot_11``) it is
+  0.881 and 0.899 at fs.
 
-No set of these runs met every row at tt and ss, so the sizes stand where only the width ratio of
-``chain8_mixed`` misses, at tt and fs (``signoff/pending``).
+The crossed-rail chain alternates between the codes (0, 1), which fires X_N through
+A_N over the shared foot, and (1, 0), which fires it through B_N over MNPAD. X_N
+carries more diffusion than X, so the first path was about 18 ps slower than the
+second at tt. The pulses then settled 10 % below the width that the tied chain
+carries. A narrower MNBN slows the B_N path towards the A_N path, and a wider foot
+speeds the A_N path. MNBN at 0.9 um and the foot at 1.2 um meet every row at tt, ss
+and fs. A narrower MNBN (``branch_08``) or a wider foot (``foot_13``) lets the true
+rail of chain8 narrow past its limit at ss (0.701 and 0.877), because the false wave
+then ends later and leaves the reset less time before the next true wave.
 
 The restorer is two minimum devices in series because a single one pulled a
 partly discharged node back up as soon as a short input pulse fell, in the sizing
@@ -251,7 +265,9 @@ Figures
 The table compares ``afkeep_and2dr_1`` before and after the smallest lockout, on
 the extracted netlists. The earlier cell's figures come from ``runs/and2dr_benches.md``
 (CI run at commit 0a55754), ``runs/and2_figures.md`` and ``runs/fs_and_holds.md``
-(both at commit 4ae5bc5), and the present cell's from ``runs/issue12.md``.
+(both at commit 4ae5bc5), and the present cell's from ``runs/issue12_branch.md``.
+``runs/issue12.md`` holds the figures of the first smallest-lockout layout, with the
+B branch at 1.1 um.
 
 .. list-table::
    :header-rows: 1
@@ -264,29 +280,29 @@ the extracted netlists. The earlier cell's figures come from ``runs/and2dr_bench
      - 83.9
      - 83.9
      - 9.07
-   * - Latency per stage, chain8, tt / ss (ps)
+   * - Latency per stage, chain8, true rail, tt / ss (ps)
      - 166.9 / 273.3
-     - 164.5 / 268.2
+     - 161.9 / 265.6
      - 164.9 at ss (mean delay)
    * - Latency per stage, chain8_mixed, tt / ss (ps)
      - 169.2 / 274.1
-     - 177.2 / 290.6
+     - 178.4 / 292.4
      -
    * - Stage margin, tt / ss (ps)
      - 13.0 / 25.2
-     - 0.29 / 0.13
+     - 0.46 / 5.25
      -
    * - Input capacitance A / A_N / B / B_N at tt (fF)
      - 5.77 / 10.00 / 6.17 / 5.38
-     - 1.32 / 1.41 / 6.61 / 6.62
+     - 1.32 / 1.39 / 6.75 / 6.24
      - 1.89 / 2.05 (A / B)
    * - Energy per wave at tt (fJ)
      - 75.3
-     - 66.9
+     - 66.5
      - 32.4 (one rise and one fall)
    * - Leakage, inputs idle, at tt (nA)
      - 0.55
-     - 0.41
+     - 0.40
      - 0.096
 
 In the earlier cell A_N fired the cell on its own, and in the present one B_N does,

@@ -13,8 +13,8 @@ ports A A_N B B_N Y Y_N VDD VSS
 # their foot
 MNA     X    A    M    nmos w=1.1
 MNAN    X_N  A_N  M    nmos w=1.1
-MNB     M    B    VSS  nmos w=1.1 nf=2
-MNBN    X_N  B_N  K    nmos w=1.1
+MNB     M    B    VSS  nmos w=1.2 nf=2
+MNBN    X_N  B_N  K    nmos w=0.9
 MNPAD   K    VDD  VSS  nmos w=1.1
 
 # precharge of X through its lockout on B, with the restorer behind the lockout

@@ -44,6 +44,13 @@ SETS = {
     "pulldown_09": {"MNA": 0.9, "MNAN": 0.9, "MNB": (0.9, 2), "MNBN": 0.9, "MNPAD": 0.9},
     "foot_09": {"MNB": (0.9, 2)},
     "lockout_light": {"MPLB": 0.9, "MPLBY1": 0.8, "MPLBY2": 0.8, "MPLBN1": 1.2, "MPLBN2": 1.2},
+    # the branch of X_N through B_N and the shared foot, around the chosen 0.9 um and 1.2 um; branch_foot_11
+    # has the widths of the layout before, where the crossed-rail chain narrowed to 0.894 at tt
+    "branch_foot_11": {"MNBN": 1.1, "MNB": (1.1, 2)},
+    "branch_10": {"MNBN": 1.0},
+    "branch_08": {"MNBN": 0.8},
+    "foot_11": {"MNB": (1.1, 2)},
+    "foot_13": {"MNB": (1.3, 2)},
 }
 
 
