@@ -3,7 +3,10 @@ PYTHON := $(VENV)/bin/python
 BUILD := build
 SHELL := /bin/bash
 
-.PHONY: all views update pinaccess signoff sizing test clean
+.PHONY: all views lib update pinaccess signoff sizing comparison charlib pdkmaster test clean
+
+CORNERS := tt,ss,fs
+JOBS ?= 2
 
 all: views pinaccess signoff
 
@@ -16,20 +19,28 @@ $(VENV)/installed: requirements.txt
 views: $(VENV)/installed
 	$(PYTHON) -m afkeep.build --out $(BUILD)
 
-# copy rebuilt views over the committed ones, after a change to a generator
-update: views
+# Liberty at every corner, characterised on the netlists that signoff extracts from the built layouts
+lib: views
+	signoff extract signoff/afkeep.toml
+	$(PYTHON) -m afkeep.char --netlists $(BUILD)/extracted --out $(BUILD)/char --lib $(BUILD)/lib --corners $(CORNERS) --jobs $(JOBS)
+
+# copy rebuilt views over the committed ones, after a change to a generator; the Verilog view takes its
+# specify delays from the committed tt Liberty, so it is built again once that is in place
+update: lib
 	cp $(BUILD)/cells/*.spice cells/
 	cp $(BUILD)/lef/afkeep.lef lef/afkeep.lef
 	cp $(BUILD)/lef/afkeep_tracks.tcl lef/afkeep_tracks.tcl
-	cp $(BUILD)/verilog/afkeep.v verilog/afkeep.v
 	cp $(BUILD)/doc/template_numbers.rst doc/template_numbers.rst
+	cp $(BUILD)/lib/afkeep_tt.lib $(BUILD)/lib/afkeep_ss.lib $(BUILD)/lib/afkeep_fs.lib lib/
+	$(PYTHON) -m afkeep.build --out $(BUILD)
+	cp $(BUILD)/verilog/afkeep.v verilog/afkeep.v
 
 # OpenROAD's pin access on every row cell in R0 and MX rows
 pinaccess: views
 	$(PYTHON) -m afkeep.studies.pinaccess --lef $(BUILD)/lef/afkeep.lef --out $(BUILD)/pinaccess
 
 # signoff exits non-zero on SIGNOFF FAIL and SIGNOFF ERROR, and the log's last line is the verdict
-signoff: views
+signoff: lib
 	signoff run signoff/afkeep.toml 2>&1 | tee $(BUILD)/signoff-afkeep.log; test $${PIPESTATUS[0]} -eq 0
 	signoff run signoff/hardening.toml 2>&1 | tee $(BUILD)/signoff-hardening.log; test $${PIPESTATUS[0]} -eq 0
 
@@ -38,6 +49,34 @@ signoff: views
 sizing: $(VENV)/installed
 	$(PYTHON) -m afkeep.studies.sizing --out $(BUILD)/sizing --jobs 2 --extracted $(BUILD)/signoff/afkeep/netlists \
 		--report runs/and2dr_sizing.md
+
+# the kit's inverter and AND2, characterised as the library is, beside the Afkeep cells
+comparison: views
+	signoff extract signoff/afkeep.toml sg13g2_inv_1 sg13g2_and2_1
+	$(PYTHON) -m afkeep.char --kit --netlists $(BUILD)/extracted --out $(BUILD)/char --lib $(BUILD)/lib --corners tt,ss --jobs $(JOBS)
+	$(PYTHON) -m afkeep.studies.kitcompare --kit $(BUILD)/lib/kit_{corner}.lib --out doc/kit_comparison.rst
+
+# CharLib needs numpy older than the project's, and PDKMaster a KLayout of its own, so each has a venv
+.venv-charlib/installed: requirements-charlib.txt
+	python3.11 -m venv .venv-charlib
+	.venv-charlib/bin/pip install --quiet --disable-pip-version-check -r requirements-charlib.txt
+	touch $@
+
+.venv-pdkmaster/installed: requirements-pdkmaster.txt
+	python3.11 -m venv .venv-pdkmaster
+	.venv-pdkmaster/bin/pip install --quiet --disable-pip-version-check -r requirements-pdkmaster.txt
+	touch $@
+
+# a second characterisation of afkeep_inv_1 at tt, by CharLib, compared with the project's own
+charlib: views .venv-charlib/installed
+	signoff extract signoff/afkeep.toml afkeep_inv_1
+	$(PYTHON) -m afkeep.studies.charlib_run --python .venv-charlib/bin/python --out $(BUILD)/charlib
+	$(PYTHON) -m afkeep.char.compare lib/afkeep_tt.lib $(BUILD)/charlib/afkeep_inv_1_tt.lib --cell afkeep_inv_1
+
+# c4m-flexcell's afkeep_inv_1 on the template, judged by signoff; it fails today (runs/pdkmaster.md)
+pdkmaster: .venv-pdkmaster/installed
+	.venv-pdkmaster/bin/python -m afkeep.flexcell.route --out $(BUILD)/pdkmaster
+	signoff run signoff/pdkmaster.toml --only drc,lvs,lef 2>&1 | tee $(BUILD)/signoff-pdkmaster.log; test $${PIPESTATUS[0]} -eq 0
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests

@@ -17,6 +17,8 @@ from . import circuit as circuits
 from . import template as t
 from .layout.canvas import Canvas
 from .layout.frame import draw_frame
+from .char import liberty as liberty_file
+from .char import logic
 from .views import lef, numbers, spice, tracks, verilog
 
 LEF_CLASS = {"afkeep_tap_1": "CORE WELLTAP", "afkeep_fill_1": "CORE SPACER", "afkeep_fill_2": "CORE SPACER",
@@ -25,6 +27,9 @@ LEF_CLASS = {"afkeep_tap_1": "CORE WELLTAP", "afkeep_fill_1": "CORE SPACER", "af
 
 UMASK = os.umask(0)
 os.umask(UMASK)
+
+
+TYPICAL = "lib/afkeep_tt.lib"
 
 
 class BuildError(Exception):
@@ -39,7 +44,35 @@ def draw(cell, circuit):
     return canvas
 
 
-def generate(names):
+def specify(chosen, path):
+    """The specify delays of each cell with arcs, from the typical Liberty file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BuildError(f"{path}: {error.strerror}; the Verilog view takes its delays from it") from None
+    delays = {}
+    try:
+        for cell in chosen:
+            if not cell.outputs:
+                continue
+            arcs = logic.Cell(cell.name, list(cell.inputs), dict(cell.outputs), logic.pairs(cell.legal)).arcs()
+            delays[cell.name] = [(arc.related, arc.output, *(point(text, cell.name, arc, kind, path)
+                                                             for kind in ("cell_rise", "cell_fall"))) for arc in arcs]
+    except (liberty_file.LibertyError, logic.LogicError) as error:
+        raise BuildError(str(error)) from None
+    return delays
+
+
+def point(text, name, arc, kind, path):
+    slews, loads, rows = liberty_file.values(liberty_file.timing(text, name, arc.output, arc.related, path), kind, path)
+    try:
+        return rows[slews.index(verilog.SPECIFY_SLEW)][loads.index(verilog.SPECIFY_LOAD)]
+    except ValueError:
+        raise BuildError(f"{path}: {name} {kind} from {arc.related} has no point at {verilog.SPECIFY_SLEW} ns and "
+                         f"{verilog.SPECIFY_LOAD} pF") from None
+
+
+def generate(names, typical=TYPICAL):
     """{relative path: text or Canvas} for the named cells."""
     try:
         chosen = [library.get(name) for name in names]
@@ -64,7 +97,7 @@ def generate(names):
         raise BuildError(f"LEF: {error}") from None
     files["lef/afkeep.lef"] = lef.library(macros)
     files["lef/afkeep_tracks.tcl"] = tracks.commands()
-    files["verilog/afkeep.v"] = verilog.library(chosen)
+    files["verilog/afkeep.v"] = verilog.library(chosen, specify(chosen, typical), typical)
     files["doc/template_numbers.rst"] = numbers.table()
     return files
 
@@ -96,10 +129,11 @@ def write(files, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m afkeep.build", description="Build the Afkeep views.")
     parser.add_argument("--out", default="build")
+    parser.add_argument("--liberty", default=TYPICAL, help="the typical Liberty file of the specify delays")
     parser.add_argument("cells", nargs="*")
     arguments = parser.parse_args(argv)
     try:
-        files = generate(arguments.cells or list(library.CELLS))
+        files = generate(arguments.cells or list(library.CELLS), arguments.liberty)
     except BuildError as error:
         print(f"afkeep.build: {error}", file=sys.stderr)
         return 2

@@ -18,6 +18,7 @@ from pathlib import Path
 from .. import template as t
 from ..views import pins
 from ..views.lef import number
+from ..files import write_atomic
 
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "flow/pinaccess/pinaccess.tcl"
@@ -147,12 +148,6 @@ def judge(found, macros, source):
             raise PinAccessError(f"{source}: OpenROAD lists a pin {name}/{pin} that the LEF reader did not")
     lines.append(f"access points on track: {on} of {total}")
     return lines, problems
-
-
-def write_atomic(path, text):
-    partial = path.with_name(path.name + ".part")
-    partial.write_text(text)
-    os.replace(partial, path)
 
 
 def run(lef, tracks, tech_lef, folder, openroad="openroad"):

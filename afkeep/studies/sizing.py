@@ -15,12 +15,12 @@ import os
 import re
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 from .. import cells
 from .. import circuit as circuits
 from ..views import spice
+from ..files import write_atomic
 
 ROOT = Path(__file__).resolve().parents[2]
 CELL = "afkeep_and2dr_1"
@@ -212,16 +212,6 @@ def report(results, sets, netlists=None):
         if rows:
             lines += [f"## {bench}", ""] + table(rows) + [""]
     return "\n".join(lines)
-
-
-def write_atomic(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=".", suffix=path.suffix)
-    with os.fdopen(handle, "w") as stream:
-        stream.write(text)
-    os.chmod(temporary, 0o644)
-    os.replace(temporary, path)
 
 
 def main(argv=None):

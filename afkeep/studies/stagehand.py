@@ -30,6 +30,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from ..files import write_atomic
+
 CELL = "afkeep_and2dr_1"
 PORTS = ("A", "A_N", "B", "B_N", "Y", "Y_N", "VDD", "VSS")
 BENCH = "benches/chain8.sp"
@@ -277,12 +279,6 @@ def hand(values, wiring, load):
             "cx_wiring_ff": wiring * 1e15, "cx_device_ff": (capacitance - wiring) * 1e15,
             "cab_ff": coupling * 1e15, "discharge_ua": current * 1e6, "edge_current_ua": edge_current * 1e6,
             "input_net_ff": net * 1e15, "drive_ua": values["i_drive"] * 1e6, "edge_ps": edge * 1e12}
-
-
-def write_atomic(path, text):
-    partial = path.with_name(path.name + ".part")
-    partial.write_text(text)
-    os.replace(partial, path)
 
 
 def run(netlist, header, folder, bench=BENCH, stage=STAGE, ngspice="ngspice"):

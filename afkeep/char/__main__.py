@@ -1,0 +1,5 @@
+import sys
+
+from .characterise import main
+
+sys.exit(main())

@@ -1,0 +1,187 @@
+"""Characterise cells on their extracted netlists and write one Liberty file for each corner.
+
+    python -m afkeep.char [--netlists build/extracted] [--out build/char] [--lib build/lib] [--jobs 2]
+                          [--corners tt,ss] [--kit] [CELL ...]
+
+Run `signoff extract signoff/afkeep.toml` first. With --kit, the kit cells of the comparison are characterised
+the same way into kit_CORNER.lib.
+"""
+
+import argparse
+import shutil
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .. import cells as library
+from .. import template as t
+from . import liberty, logic, sim, tables
+from ..files import write_atomic
+
+SLEWS = [0.02e-9, 0.06e-9, 0.15e-9, 0.4e-9, 1.0e-9]
+LOADS = [0.001e-12, 0.004e-12, 0.01e-12, 0.025e-12, 0.06e-12]
+LIMITS = ("signoff/afkeep.limits.toml", "signoff/hardening.limits.toml")
+
+# kit cells of the comparison: inputs, functions and area (um2) from the kit's Liberty
+KIT = {
+    "sg13g2_inv_1": (["A"], {"Y": "!A"}, 5.4432),
+    "sg13g2_and2_1": (["A", "B"], {"X": "A&B"}, 9.072),
+}
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+def corners(paths=LIMITS):
+    """The corners of the limits files, by name; a corner named twice must be the same."""
+    found = {}
+    for path in paths:
+        try:
+            with open(path, "rb") as handle:
+                data = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise CharacterisationError(f"{path}: {error}") from None
+        for corner in data.get("corner", []):
+            try:
+                values = {key: corner[key] for key in ("name", "process", "vdd", "temp")}
+            except KeyError as error:
+                raise CharacterisationError(f"{path}: corner {corner.get('name', '?')} has no {error.args[0]}") from None
+            if found.get(values["name"], values) != values:
+                raise CharacterisationError(f"{path}: corner {values['name']} differs from another limits file")
+            found[values["name"]] = values
+    if not found:
+        raise CharacterisationError(f"{', '.join(paths)}: no corner")
+    return found
+
+
+def described(name):
+    """(Cell, area in um2) of an Afkeep cell with logic, or of a kit cell of the comparison."""
+    if name in KIT:
+        inputs, functions, area = KIT[name]
+        return logic.Cell(name, inputs, functions), area
+    try:
+        cell = library.get(name)
+    except library.UnknownCell as error:
+        raise CharacterisationError(str(error)) from None
+    area = round(cell.sites * t.SITE_WIDTH * t.HEIGHT, 4)
+    if not cell.outputs:
+        return None, area
+    return logic.Cell(name, list(cell.inputs), dict(cell.outputs), logic.pairs(cell.legal)), area
+
+
+def arc_name(arc):
+    return f"{arc.related}_{arc.output}"
+
+
+def simulate(cell, corner, netlist, out, jobs):
+    """Grid runs of every arc and side state, then one more round on the points added where a delay bends;
+    returns [(arc, Tables, runs)] and the leakage of each state."""
+    arcs = cell.arcs()
+
+    def grid(arc, side, number, points, round_):
+        folder = Path(out, corner["name"], cell.name, f"{arc_name(arc)}_{number}_{round_}")
+        deck = sim.arc_deck(cell, arc, side, corner, netlist, points)
+        return sim.points(sim.run(deck, folder), folder / "run.log", points)
+
+    indexes = {arc_name(arc): (list(SLEWS), list(LOADS)) for arc in arcs}
+    runs = {(arc_name(arc), number): {} for arc in arcs for number in range(len(arc.sides))}
+    made = {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for round_ in (0, 1):
+            futures = {}
+            for arc in arcs:
+                slews, loads = indexes[arc_name(arc)]
+                for number, side in enumerate(arc.sides):
+                    wanted = [(slew, load) for slew in slews for load in loads
+                              if (slew, load) not in runs[arc_name(arc), number]]
+                    if wanted:
+                        futures[arc_name(arc), number] = pool.submit(grid, arc, side, number, wanted, round_)
+            for key, future in futures.items():
+                runs[key].update(future.result())
+            for arc in arcs:
+                name = arc_name(arc)
+                found = [runs[name, number] for number in range(len(arc.sides))]
+                made[name] = tables.build(arc.sense, found, *indexes[name], corner["vdd"], sim.WINDOW)
+                if round_ == 0:
+                    extra_slews, extra_loads = tables.refine(made[name])
+                    indexes[name] = (sorted(set(indexes[name][0]) | set(extra_slews)),
+                                     sorted(set(indexes[name][1]) | set(extra_loads)))
+        folder = Path(out, corner["name"], cell.name, "leakage")
+        log = pool.submit(sim.run, sim.leakage_deck(cell, corner, netlist), folder).result()
+    powers = sim.states(log, folder / "run.log", len(cell.states()))
+    leakage = [(logic.when(levels), powers[number]) for number, levels in enumerate(cell.states())]
+    return [(arc, made[arc_name(arc)], [runs[arc_name(arc), number] for number in range(len(arc.sides))])
+            for arc in arcs], leakage
+
+
+def capacitances(cell, found, vdd):
+    caps = {pin: (0.0, 0.0) for pin in cell.inputs}
+    for arc, _, runs in found:
+        related, partner = tables.pin_charge(runs, vdd, SLEWS[1], LOADS[0])
+        caps[arc.related] = tuple(max(a, b) for a, b in zip(caps[arc.related], related))
+        other = cell.partner(arc.related)
+        if other:
+            caps[other] = tuple(max(a, b) for a, b in zip(caps[other], partner))
+    missing = [pin for pin, value in caps.items() if min(value) <= 0]
+    if missing:
+        raise CharacterisationError(f"{cell.name}: no input charge measured on {', '.join(missing)}")
+    return caps
+
+
+def characterise(names, corner, netlists, out, jobs):
+    """Liberty lines of each named cell at one corner."""
+    groups = []
+    for name in names:
+        cell, area = described(name)
+        if cell is None:
+            groups.append(liberty.physical(name, area, filler="fill" in name))
+            continue
+        netlist = Path(netlists, f"{name}.spice").resolve()
+        if not netlist.exists():
+            raise CharacterisationError(f"{netlist}: no extracted netlist; run signoff extract first")
+        found, leakage = simulate(cell, corner, netlist, out, jobs)
+        functions = {output: logic.liberty(tree) for output, tree in cell.trees.items()}
+        groups.append(liberty.cell(name, area, functions, cell.inputs, capacitances(cell, found, corner["vdd"]),
+                                   [(arc, made) for arc, made, _ in found], leakage))
+    return groups
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m afkeep.char")
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--out", default="build/char")
+    parser.add_argument("--lib", default="build/lib")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--corners", default="tt,ss")
+    parser.add_argument("--limits", default=",".join(LIMITS))
+    parser.add_argument("--kit", action="store_true")
+    parser.add_argument("cells", nargs="*")
+    args = parser.parse_args(argv)
+    try:
+        known = corners(args.limits.split(","))
+        chosen = args.corners.split(",")
+        unknown = [name for name in chosen if name not in known]
+        if unknown:
+            raise CharacterisationError(f"unknown corner {', '.join(unknown)}; {args.limits} has {', '.join(known)}")
+        names = args.cells or (list(KIT) if args.kit else list(library.CELLS))
+        for name in names:
+            described(name)
+        if shutil.which("ngspice") is None:
+            raise CharacterisationError("ngspice is not installed")
+        texts = {}
+        for corner in chosen:
+            groups = characterise(names, known[corner], args.netlists, args.out, args.jobs)
+            slews_loads = (SLEWS, LOADS)
+            prefix = "kit" if args.kit else "afkeep"
+            head = liberty.header(f"{prefix}_{corner}", known[corner], *slews_loads,
+                                  f"the netlists of signoff extract at {corner}")
+            texts[Path(args.lib, f"{prefix}_{corner}.lib")] = liberty.library(head, groups)
+    except (CharacterisationError, logic.LogicError, sim.SimulationError, tables.TableError) as error:
+        print(f"char: {error}", file=sys.stderr)
+        return 1
+    for path, text in texts.items():
+        write_atomic(path, text)
+        print(f"wrote {path}")
+    return 0

@@ -1,0 +1,194 @@
+"""ngspice decks for the arcs and leakage states of one cell, and the reading of their logs."""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+OSDI = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"
+
+# measurement thresholds, as shares of the swing
+DELAY = 0.5
+SLEW = (0.2, 0.8)
+
+# each edge has this long to settle before the next, and leakage is taken over the last nanosecond; the
+# step is held to 2 ps because a 10 ps step put the 20 to 80 % time of the fastest edges 15 % high
+START = 1e-9
+WINDOW = 8e-9
+TAIL = 1e-9
+STEP = 2e-12
+
+FIELDS = ("delay_1", "slew_1", "delay_2", "slew_2", "charge_1", "charge_2", "leak_1", "leak_2",
+          "pin_1", "pin_2", "partner_1", "partner_2")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def header(corner):
+    process = corner["process"]
+    diode = process if process in ("tt", "ss", "ff") else "tt"
+    return "\n".join([
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{process}",
+        f".lib {MODELS}/cornerRES.lib res_typ",
+        f".lib {MODELS}/cornerCAP.lib cap_typ",
+        f".lib {MODELS}/cornerHBT.lib hbt_typ",
+        f".lib {MODELS}/cornerDIO.lib dio_{diode}",
+        f".include {MODELS}/sg13g2_bondpad.lib",
+        f".temp {corner['temp']}",
+    ])
+
+
+def ports(netlist, cell):
+    """The port order of the cell's subcircuit in an extracted netlist."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise SimulationError(f"{netlist}: {error.strerror}") from None
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise SimulationError(f"{netlist}: no subcircuit {cell}")
+    return match.group(1).split()
+
+
+def ramp(slew):
+    """The 0 to 100 % time of a straight ramp with this 20 to 80 % slew."""
+    return slew / (SLEW[1] - SLEW[0])
+
+
+def instance(cell, order):
+    return f"xcell {' '.join(name.lower() for name in order)} {cell}"
+
+
+def arc_deck(cell, arc, side, corner, netlist, grid):
+    """One ngspice run over the (slew, load) points of one arc in one side state: the related pin rises at
+    START and falls one WINDOW later, and each edge's delay, slew, supply charge and input charge are printed."""
+    vdd = corner["vdd"]
+    order = ports(netlist, cell.name)
+    related, partner = arc.related.lower(), cell.partner(arc.related)
+    rise = f"pwl(0 0 {START:g} 0 {{{START:g}+ramp}} {vdd} {START + WINDOW:g} {vdd} {{{START + WINDOW:g}+ramp}} 0)"
+    fall = f"pwl(0 {vdd} {START:g} {vdd} {{{START:g}+ramp}} 0 {START + WINDOW:g} 0 {{{START + WINDOW:g}+ramp}} {vdd})"
+    lines = [f"* afkeep.char: {cell.name} {arc.related} to {arc.output} at {corner['name']}", header(corner),
+             f".param ramp={ramp(grid[0][0]):g} load={grid[0][1]:g}", f'.include "{netlist}"', instance(cell.name, order),
+             f"vvdd vdd 0 {vdd}", "vvss vss 0 0", f"vpin {related} 0 {rise}"]
+    if partner:
+        lines.append(f"vpartner {partner.lower()} 0 {fall}")
+    for pin, value in side.items():
+        lines.append(f"vside_{pin.lower()} {pin.lower()} 0 {vdd if value else 0}")
+    lines.append(f"cload {arc.output.lower()} 0 {{load}}")
+
+    half, low, high = DELAY * vdd, SLEW[0] * vdd, SLEW[1] * vdd
+    end = START + 2 * WINDOW
+    first, second = ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
+    out = f"v({arc.output.lower()})"
+
+    def slew(name, edge, after):
+        start, stop = (low, high) if edge == "rise" else (high, low)
+        return (f"meas tran {name} trig {out} val={start:g} td={after:g} {edge}=1 "
+                f"targ {out} val={stop:g} td={after:g} {edge}=1")
+
+    control = [".control"]
+    for number, (slew_value, load) in enumerate(grid):
+        control += [
+            f"alterparam ramp = {ramp(slew_value):g}", f"alterparam load = {load:g}", "reset",
+            f"tran 1p {end:g} 0 {STEP:g}",
+            f"meas tran in_1 when v({related})={half:g} rise=1",
+            f"meas tran in_2 when v({related})={half:g} fall=1",
+            f"meas tran out_1 when {out}={half:g} td={START:g} {first}=1",
+            f"meas tran out_2 when {out}={half:g} td={START + WINDOW:g} {second}=1",
+            slew("slew_1", first, START), slew("slew_2", second, START + WINDOW),
+            f"meas tran charge_1 integ i(vvdd) from={START:g} to={START + WINDOW:g}",
+            f"meas tran charge_2 integ i(vvdd) from={START + WINDOW:g} to={end:g}",
+            f"meas tran leak_1 avg i(vvdd) from={START + WINDOW - TAIL:g} to={START + WINDOW:g}",
+            f"meas tran leak_2 avg i(vvdd) from={end - TAIL:g} to={end:g}",
+            f"meas tran pin_1 integ i(vpin) from={START:g} to={START + WINDOW:g}",
+            f"meas tran pin_2 integ i(vpin) from={START + WINDOW:g} to={end:g}",
+        ]
+        if partner:
+            control += [f"meas tran partner_1 integ i(vpartner) from={START:g} to={START + WINDOW:g}",
+                        f"meas tran partner_2 integ i(vpartner) from={START + WINDOW:g} to={end:g}"]
+        else:
+            control += ["let partner_1 = 0", "let partner_2 = 0"]
+        control += ["let delay_1 = out_1 - in_1", "let delay_2 = out_2 - in_2",
+                    f"echo point {number} " + " ".join(f"$&{name}" for name in FIELDS), "destroy all"]
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def leakage_deck(cell, corner, netlist):
+    """One ngspice run that finds the operating point of every legal input state and prints the power that the
+    sources deliver."""
+    vdd = corner["vdd"]
+    order = ports(netlist, cell.name)
+    lines = [f"* afkeep.char: {cell.name} leakage at {corner['name']}", header(corner), f'.include "{netlist}"',
+             instance(cell.name, order), f"vvdd vdd 0 {vdd}", "vvss vss 0 0"]
+    lines += [f"vin_{pin.lower()} {pin.lower()} 0 dc 0" for pin in cell.inputs]
+    control = [".control"]
+    for number, levels in enumerate(cell.states()):
+        control += [f"alter vin_{pin.lower()} dc = {vdd if value else 0}" for pin, value in levels.items()]
+        # every source at VDD, inputs too, so that gate and junction leakage are counted as signoff counts them
+        drawn = " + ".join(["i(vvdd)"] + [f"i(vin_{pin.lower()})" for pin, value in levels.items() if value])
+        control += ["op", f"let power = -{vdd} * ({drawn})", f"echo state {number} $&power", "destroy all"]
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def run(deck, folder):
+    """Run a deck in its own folder, with one thread, and return the log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"osdi '{OSDI}'\nset num_threads=1\n")
+    (folder / "deck.sp").write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not installed") from None
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"{folder / 'run.log'}: ngspice exited with {result.returncode}")
+    return log
+
+
+def points(log, source, grid):
+    """{(slew, load): {field: value}} from an arc run; every point must be there and every figure a number."""
+    for line in log.splitlines():
+        if "failed" in line.lower() and "meas" in line.lower():
+            raise SimulationError(f"{source}: a measurement failed: {line.strip()}")
+    found = {}
+    for line in log.splitlines():
+        if not line.startswith("point"):
+            continue
+        words = line.split()
+        if (len(words) != 2 + len(FIELDS) or not re.fullmatch(r"\d+", words[1])
+                or not all(re.fullmatch(NUMBER, word) for word in words[2:])):
+            raise SimulationError(f"{source}: cannot read {line.strip()!r}")
+        values = dict(zip(FIELDS, (float(word) for word in words[2:])))
+        if not all(math.isfinite(value) for value in values.values()):
+            raise SimulationError(f"{source}: a figure is not finite in {line.strip()!r}")
+        if int(words[1]) >= len(grid):
+            raise SimulationError(f"{source}: point {words[1]} is not on the grid")
+        found[grid[int(words[1])]] = values
+    missing = [point for point in grid if point not in found]
+    if missing:
+        raise SimulationError(f"{source}: no result for {len(missing)} grid points, first slew {missing[0][0]:g} s "
+                              f"and load {missing[0][1]:g} F")
+    return found
+
+
+def states(log, source, count):
+    """The leakage power of each state, in watts."""
+    found = {}
+    for line in log.splitlines():
+        if line.startswith("state"):
+            words = line.split()
+            if len(words) != 3 or not re.fullmatch(NUMBER, words[2]):
+                raise SimulationError(f"{source}: cannot read {line.strip()!r}")
+            found[int(words[1])] = float(words[2])
+    if sorted(found) != list(range(count)):
+        raise SimulationError(f"{source}: {count} leakage states expected, {len(found)} found")
+    return found

@@ -1,0 +1,150 @@
+Characterisation
+================
+
+Every cell with logic is characterised by ``afkeep.char`` (``python -m afkeep.char``,
+run by ``make``) on the netlist that ``signoff extract`` writes from its built layout,
+with the kit's ngspice corner libraries and the PSP OSDI module. It writes
+``build/lib/afkeep_tt.lib``, ``afkeep_ss.lib`` and ``afkeep_fs.lib``, and signoff's
+``rebuilt`` check holds the committed ``lib/`` files to them within 1 %. The corners
+are read from the limits files of ``signoff/afkeep.toml`` and
+``signoff/hardening.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Corners
+     - tt (1.2 V, 27 C), ss (1.08 V, 125 C), fs (1.32 V, 125 C)
+   * - Delay threshold
+     - 50 % of the swing, both edges
+   * - Slew thresholds
+     - 20 % and 80 %, reported unscaled
+   * - Input waveform
+     - straight ramp from rail to rail, lasting the slew over 0.6
+   * - Input slews (ns)
+     - 0.02, 0.06, 0.15, 0.4, 1.0, with points added at bends
+   * - Loads (pF)
+     - 0.001, 0.004, 0.01, 0.025, 0.06, with points added at bends
+   * - Units
+     - 1 ns, 1 pF, 1 V, 1 pJ of internal energy, 1 nW of leakage
+   * - Simulation
+     - 8 ns for each edge, time step at most 2 ps, one thread for each ngspice run
+
+Arcs and side states follow from each output's function. For every input in the
+function, every legal state of the other inputs under which that input decides the
+output is a side state. The rails of a dual-rail pair switch together, so the second
+rail of a pair is driven opposite to its first, and a state where both rails of a
+pair are high or low is never used. One ngspice process sweeps the whole grid of one
+arc in one side state in its own control loop, with the related pin rising at 1 ns
+and falling 8 ns later, so each point gives both output edges. The runs are spread
+over ``--jobs`` workers (two in CI), each in a run folder of its own under
+``build/char``. At every grid point a table takes the side state with the longest
+delay, and its slew and energy with it.
+
+Where a delay lies more than 5 % or 2 ps off the line through its two neighbours, in
+either direction of the grid, the midpoints on both sides are added to that index,
+at most two to each index of an arc, and only the new points are simulated. In the
+tt Liberty of the present cells the slew index of ``afkeep_inv_1`` gained 0.04 and
+0.105 ns, and that of the arcs of ``afkeep_and2dr_1`` 0.275 and 0.7 ns.
+
+The internal energy of an edge is the energy drawn from VDD over its 8 ns, less the
+settled leakage over the same time and, for a rising output, less the load's CV2.
+The capacitance of an input is the charge that its source gives over a ramp of 60 ps
+with a 1 fF load, over the swing, for each edge, as the largest over the arcs that
+move it. The second rail of a pair is measured in the same runs. Leakage is the
+power that all sources give at the operating point of each legal input state, and
+``cell_leakage_power`` is the mean of the states. Tap and fill cells carry their area
+only.
+
+``afkeep_and2dr_1`` has four arcs, A and B to Y and A_N and B_N to Y_N, all positive
+unate, each with one side state. Driven by levels, the cell is a static gate, and
+three of its falling edges show what its lockouts do. When A falls with B held high,
+the lockout of X stays cut, so X is pulled up only by its keeper once X_N has fallen,
+and Y falls 382 ps after A at 4 fF and a 60 ps slew at tt. Y_N falls in 409 ps after
+either A_N or B_N for the same reason, because the side state of each of those arcs
+holds B high or raises it. When B falls, the lockout of X opens and Y falls in
+146 ps. In a wave pipeline every input falls in the spacer and the cell never meets
+the slow cases, but a static path through the cell must allow for them.
+
+Checks
+------
+
+signoff's ``liberty`` and ``arcs`` checks passed for every cell at tt and ss in
+``signoff run signoff/afkeep.toml --only liberty,arcs,rebuilt`` and at tt, ss and fs
+in ``signoff/hardening.toml``, on the Liberty files committed with the
+characteriser. The ``arcs`` check simulates one grid point and the bends of each
+table again and found every delay and slew within 5 % or 2 ps, and the capacitances,
+leakage states and energies within a factor of 1.35.
+
+The test ``test_inverter_delay_against_hand_calculation`` works out the delay of
+``afkeep_inv_1`` for a 20 ps input into 60 fF from DC operating points of the
+extracted netlist. The output's capacitance is the load plus the extracted wire
+capacitance on Y, and the current is that of the driving device at six output
+voltages between the rail and half the swing. The hand figure leaves out the drain
+junctions and the input ramp, so it must lie between 0.8 and 1.0 of the table. It
+came to 167.6 ps against 185.5 ps rising and 133.5 ps against 150.3 ps falling (0.90
+and 0.89). The two edges are 20 % apart, so a swapped rise and fall or a factor of 2
+falls outside.
+
+Second opinion
+--------------
+
+``afkeep_inv_1`` is characterised a second time at tt by CharLib 1.0.0, an open
+characteriser that drives ngspice through PySpice 1.5, and the two Liberty files are
+compared point by point. lctime was the first choice, but PyPI serves no release of
+it to the project's machines. CharLib uses the same extracted netlist, corner
+libraries, OSDI module, thresholds, straight ramp and 5 by 5 grid. It takes a slew as
+the whole ramp, so it is given S / 0.6 for a slew S and the table carries S, and its
+time step is set to 0.5 ps. CharLib needs numpy older than 2, so it has a virtual
+environment of its own (``make charlib``), and ``afkeep.studies.charlib_run`` reads the
+ngspice measurements that PySpice 1.5 does not pass on.
+
+``python -m afkeep.char.compare OURS THEIRS --cell afkeep_inv_1`` evaluates the second
+file on the first one's grid, bilinear between grid points, and stops at any point
+outside the second grid. For d = (theirs - ours) / ours it prints the median of \|d\|
+and of d and the largest d. The median of \|d\| leads, because a swapped rise and
+fall cancel in a signed median of both edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tables
+     - Points
+     - Median of \|d\|
+     - Largest d
+   * - Delay (cell_rise, cell_fall)
+     - 98
+     - 0.03 %
+     - -4.22 % at 0.105 ns and 0.0025 pF
+   * - Slew (rise_transition, fall_transition)
+     - 98
+     - 0.10 %
+     - +5.34 % at 0.04 ns and 0.0025 pF
+
+The figures come from ``lib/afkeep_tt.lib`` as committed with the characteriser and
+CharLib's ``build/charlib/afkeep_inv_1_tt.lib``, both made on 2026-12-23 on the
+eight-core development machine. The largest differences lie at the points that
+``afkeep.char`` added at bends, where CharLib's table is read between its grid
+points, so they measure how far its coarser grid is off a straight line there.
+Before the time step of ``afkeep.char`` was held to 2 ps the median difference of slew
+was 1.1 %, and the fastest fall transition was 15 % above CharLib's.
+
+Beside the kit's cells
+----------------------
+
+``make comparison`` characterises ``sg13g2_inv_1`` and ``sg13g2_and2_1`` on their
+``signoff extract`` netlists with the same characteriser, grid and corners, and
+``afkeep.studies.kitcompare`` writes the table below from both libraries. The table
+was written on 2026-12-23 on the eight-core development machine, from the committed
+``lib/`` files.
+
+.. include:: kit_comparison.rst
+
+``afkeep_inv_1`` has the kit inverter's device sizes and is 2.4 times its area,
+because the template's guard rings and taller row cost area. Its delays are 2 to
+4 % longer and its input 15 % heavier. ``afkeep_and2dr_1``
+carries both rails, its lockouts, keepers and reset, so it is 9.2 times the area of
+``sg13g2_and2_1`` and takes 7.8 times its internal energy per edge. Its rise delay at
+4 fF is 1.8 times the kit cell's, and its fall delays are those of the keeper-driven
+edges described above.

@@ -1,0 +1,49 @@
+import pytest
+
+from afkeep.studies import kitcompare
+
+GRID = 'index_1 ("0.02, 0.06"); index_2 ("0.004, 0.025");'
+
+
+def arc(related, rise, fall, energy=(0.002, 0.004)):
+    def values(kind, first):
+        return f'{kind} (t) {{ {GRID} values ("1, 1", "{first}, {first * 2}"); }}'
+    return (f'timing () {{ related_pin : "{related}"; {values("cell_rise", rise)} {values("cell_fall", fall)} }} '
+            f'internal_power () {{ related_pin : "{related}"; {values("rise_power", energy[0])} '
+            f'{values("fall_power", energy[1])} }}')
+
+
+def library(first, second, cell="sg13g2_and2_1"):
+    return (f'library (x) {{ cell ({cell}) {{ area : 9.07; cell_leakage_power : 0.1; '
+            f'pin (X) {{ direction : "output"; {first} {second} }} '
+            f'pin (A) {{ direction : "input"; capacitance : 0.002; }} '
+            f'pin (B) {{ direction : "input"; capacitance : 0.003; }} }} }}')
+
+
+def test_slowest_arc_whichever_comes_first():
+    one = kitcompare.figures(library(arc("A", 0.1, 0.3), arc("B", 0.2, 0.05)), "sg13g2_and2_1", "x.lib")
+    two = kitcompare.figures(library(arc("B", 0.2, 0.05), arc("A", 0.1, 0.3)), "sg13g2_and2_1", "x.lib")
+    assert one == two
+    assert (one["rise_0.004"], one["fall_0.004"], one["rise_0.025"]) == (0.2, 0.3, 0.4)
+    assert one["capacitance"] == 0.003
+
+
+def test_costliest_energy_either_way_round():
+    cheap, dear = arc("A", 0.1, 0.1, (0.001, 0.001)), arc("B", 0.1, 0.1, (0.003, 0.005))
+    for first, second in ((cheap, dear), (dear, cheap)):
+        assert kitcompare.figures(library(first, second), "sg13g2_and2_1", "x.lib")["energy"] == pytest.approx(0.004)
+
+
+def test_missing_cell_or_point_fails():
+    with pytest.raises(kitcompare.CompareError, match="no cell afkeep_inv_1"):
+        kitcompare.figures(library(arc("A", 0.1, 0.1), ""), "afkeep_inv_1", "x.lib")
+    text = library(arc("A", 0.1, 0.1), "").replace("0.004, 0.025", "0.005, 0.025")
+    with pytest.raises(kitcompare.CompareError, match="no point at 0.06 ns and 0.004 pF"):
+        kitcompare.figures(text, "sg13g2_and2_1", "x.lib")
+
+
+def test_missing_file_fails_and_writes_nothing(tmp_path, capsys):
+    out = tmp_path / "table.rst"
+    assert kitcompare.main(["--ours", str(tmp_path / "none_{corner}.lib"), "--out", str(out)]) == 1
+    assert "none_tt.lib" in capsys.readouterr().err
+    assert not out.exists()
