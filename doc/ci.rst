@@ -11,12 +11,18 @@ SIGNOFF ERROR. It needs ngspice, KLayout, Magic, Netgen,
 OpenROAD and ``signoff`` on the path, the kit under ``PDK_ROOT`` and
 OpenROAD-flow-scripts under ``FLOW_HOME``.
 
+``make`` also extracts every cell with ``signoff extract`` and characterises it at
+tt, ss and fs (``make lib``) before the signoff runs, whose ``rebuilt`` check compares
+the new Liberty files with the committed ones.
+
 The stage times below were measured on two cores (``taskset -c 0,1``) in a fresh
-clone of the commit that brought in the smallest lockout of ``afkeep_and2dr_1``,
-with an empty HOME, on 2026-12-23. The run took 631 s and both signoff runs ended in
-SIGNOFF OPEN. The tests build every cell once, which takes most of their time. Each
-signoff stage spends most of its time in the benches, and the hardening
-configuration runs chain8, chain8_mixed, seq2 and hold at three corners.
+clone of the commit that brought in the characteriser (551b2e7), with an empty HOME,
+on 2026-12-23. The run took 979 s and both signoff runs ended in SIGNOFF OPEN.
+``.ci/run`` times only its own stages, so the characterisation was timed again by
+itself in the same clone, on the same two cores, with ``--jobs 2``: 537 s for the two
+cells at three corners, with the same Liberty files byte for byte. The rest of
+``make`` (views, extraction, pin access and both signoff runs) then took about
+380 s, if the characterisation took as long inside the run. The tests build every cell once, which takes most of their time.
 
 .. list-table::
    :header-rows: 1
@@ -26,24 +32,16 @@ configuration runs chain8, chain8_mixed, seq2 and hold at three corners.
      - Measured (s)
    * - Install
      - 3
-     - 11
+     - 8
    * - Tests
      - 2
-     - 56
-   * - Layouts, views and pin access
-     - 3
-     - about 80
-   * - signoff, library configuration
-     - 14
-     - about 265
-   * - signoff, hardening configuration
-     - 12
-     - about 225
+     - 54
+   * - ``make``, of which the characterisation takes 537 s
+     - 40
+     - 917
    * - Whole run
      - 60
-     - 631
+     - 979
 
 The routing of ``afkeep_and2dr_1`` takes most of the layout stage, and it is run
-twice, once in the tests and once in ``make``. With the committed placement and net
-order it routes at the first attempt, so its time does not depend on retries.
-OpenROAD's pin access takes about 10 s of the layout stage.
+twice, once in the tests and once in ``make``. OpenROAD's pin access takes about 10 s of the layout stage.
