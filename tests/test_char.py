@@ -257,11 +257,15 @@ def test_specify_delays_come_from_the_table():
 # one delay against a hand calculation
 
 @pytest.fixture(scope="module")
-def inverter_netlist():
-    """The extracted netlist of afkeep_inv_1, as signoff extract writes it from the built layout."""
+def inverter_netlist(tmp_path_factory):
+    """The extracted netlist of afkeep_inv_1, as signoff extract writes it from the built layout; only the
+    inverter's GDS is put into build/, where the configuration looks for it."""
     if shutil.which("signoff") is None or shutil.which("ngspice") is None:
         pytest.fail("the hand check needs signoff and ngspice on PATH")
-    subprocess.run([sys.executable, "-m", "afkeep.build", "--out", "build", "afkeep_inv_1"], cwd=ROOT, check=True)
+    views = tmp_path_factory.mktemp("views")
+    subprocess.run([sys.executable, "-m", "afkeep.build", "--out", str(views), "afkeep_inv_1"], cwd=ROOT, check=True)
+    (ROOT / "build/gds").mkdir(parents=True, exist_ok=True)
+    shutil.copy(views / "gds/afkeep_inv_1.gds", ROOT / "build/gds/afkeep_inv_1.gds")
     subprocess.run(["signoff", "extract", "signoff/afkeep.toml", "afkeep_inv_1"], cwd=ROOT, check=True,
                    capture_output=True)
     return ROOT / "build/extracted/afkeep_inv_1.spice"

@@ -94,7 +94,8 @@ def test_a_failing_run_is_tried_so_often_and_leaves_no_liberty(fake, monkeypatch
     monkeypatch.setenv("FAKE_FAILS", "9")
     (fake / "out").mkdir()
     (fake / "out" / run.RESULT).write_text("an earlier result\n")
-    with pytest.raises(run.CharlibError, match=f"CharLib failed {tries} times, the last with .*charlib.log: CharLib ended with status 1"):
+    message = f"CharLib failed {tries} times, the last with .*charlib.log: CharLib ended with status 1"
+    with pytest.raises(run.CharlibError, match=message):
         run.run(str(fake / "python"), fake / "netlist.spice", fake / "out", tries=tries)
     assert runs(fake) == tries
     assert not (fake / "out" / run.RESULT).exists()

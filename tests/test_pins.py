@@ -172,7 +172,8 @@ def test_the_listing_names_every_track():
                                 "cell A 1.2 - 0 the Metal2 pad is not clear of other Metal2"]
 
 
-@pytest.mark.parametrize("rect", ["RECT 0.575 2.000 1.345", "RECT 0.575 2.000 1.345 two", "RECT 0.575 2.000 1.345 2.2105",
+@pytest.mark.parametrize("rect", ["RECT 0.575 2.000 1.345", "RECT 0.575 2.000 1.345 two",
+                                  "RECT 0.575 2.000 1.345 2.2105",
                                   "POLYGON 0.575 2.000 1.345 2.000 1.345 2.210"])
 def test_garbled_rect_names_the_line(rect):
     text = macro(BAR).replace("RECT 0.575 2.000 1.345 2.210", rect)

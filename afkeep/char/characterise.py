@@ -47,7 +47,8 @@ def corners(paths=LIMITS):
             try:
                 values = {key: corner[key] for key in ("name", "process", "vdd", "temp")}
             except KeyError as error:
-                raise CharacterisationError(f"{path}: corner {corner.get('name', '?')} has no {error.args[0]}") from None
+                name = corner.get("name", "?")
+                raise CharacterisationError(f"{path}: corner {name} has no {error.args[0]}") from None
             if found.get(values["name"], values) != values:
                 raise CharacterisationError(f"{path}: corner {values['name']} differs from another limits file")
             found[values["name"]] = values

@@ -81,7 +81,8 @@ def cell(name, area, functions, inputs, capacitances, arcs, leakage):
     lines = [f"  cell ({name}) {{", f"    area : {area:.6g};",
              f"    cell_leakage_power : {sum(power for _, power in leakage) / len(leakage) / LEAKAGE:.6g};"]
     for condition, power in leakage:
-        lines += ["    leakage_power () {", f"      value : {power / LEAKAGE:.6g};", f'      when : "{condition}";', "    }"]
+        lines += ["    leakage_power () {", f"      value : {power / LEAKAGE:.6g};", f'      when : "{condition}";',
+                  "    }"]
     for output, function in functions.items():
         lines += [f"    pin ({output}) {{", '      direction : "output";', f'      function : "{function}";']
         for arc, tables in arcs:
@@ -147,7 +148,8 @@ def values(body, kind, source):
     try:
         index_1 = row(re.search(r'index_1\s*\(\s*"([^"]*)"', inner).group(1))
         index_2 = row(re.search(r'index_2\s*\(\s*"([^"]*)"', inner).group(1))
-        rows = [row(text) for text in re.findall(r'"([^"]*)"', re.search(r"values\s*\((.*?)\)\s*;", inner, re.S).group(1))]
+        listed = re.search(r"values\s*\((.*?)\)\s*;", inner, re.S).group(1)
+        rows = [row(text) for text in re.findall(r'"([^"]*)"', listed)]
     except AttributeError:
         raise LibertyError(f"{source}: {kind}: index or values missing") from None
     if len(rows) != len(index_1) or any(len(line) != len(index_2) for line in rows):

@@ -73,7 +73,8 @@ def arc_deck(cell, arc, side, corner, netlist, grid):
     rise = f"pwl(0 0 {START:g} 0 {{{START:g}+ramp}} {vdd} {START + WINDOW:g} {vdd} {{{START + WINDOW:g}+ramp}} 0)"
     fall = f"pwl(0 {vdd} {START:g} {vdd} {{{START:g}+ramp}} 0 {START + WINDOW:g} 0 {{{START + WINDOW:g}+ramp}} {vdd})"
     lines = [f"* afkeep.char: {cell.name} {arc.related} to {arc.output} at {corner['name']}", header(corner),
-             f".param ramp={ramp(grid[0][0]):g} load={grid[0][1]:g}", f'.include "{netlist}"', instance(cell.name, order),
+             f".param ramp={ramp(grid[0][0]):g} load={grid[0][1]:g}", f'.include "{netlist}"',
+             instance(cell.name, order),
              f"vvdd vdd 0 {vdd}", "vvss vss 0 0", f"vpin {related} 0 {rise}"]
     if partner:
         lines.append(f"vpartner {partner.lower()} 0 {fall}")

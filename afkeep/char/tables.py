@@ -102,15 +102,18 @@ def bends(index, values):
     return found
 
 
+def midpoints(index, k):
+    return {(index[k - 1] + index[k]) / 2, (index[k] + index[k + 1]) / 2}
+
+
 def refine(tables):
     """Index values to add where a delay curve bends, on either side of each bend, at most ADDED per index."""
     add_slews, add_loads = set(), set()
     for delays in (tables.rise, tables.fall):
         for row in delays:
             for k in bends(tables.loads, row):
-                add_loads.update({(tables.loads[k - 1] + tables.loads[k]) / 2, (tables.loads[k] + tables.loads[k + 1]) / 2})
+                add_loads.update(midpoints(tables.loads, k))
         for j in range(len(tables.loads)):
-            column = [row[j] for row in delays]
-            for k in bends(tables.slews, column):
-                add_slews.update({(tables.slews[k - 1] + tables.slews[k]) / 2, (tables.slews[k] + tables.slews[k + 1]) / 2})
+            for k in bends(tables.slews, [row[j] for row in delays]):
+                add_slews.update(midpoints(tables.slews, k))
     return sorted(add_slews)[:ADDED], sorted(add_loads)[:ADDED]

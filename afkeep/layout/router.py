@@ -183,7 +183,8 @@ class Router:
         choices = [[gap.enlarged(reach, reach)] for reach in (least, least // 2)]
         first, second = pair.first, pair.second
         apart = first.dx() == 0 and second.dx() == 0 and (
-            max(first.y1, first.y2) <= min(second.y1, second.y2) or max(second.y1, second.y2) <= min(first.y1, first.y2))
+            max(first.y1, first.y2) <= min(second.y1, second.y2)
+            or max(second.y1, second.y2) <= min(first.y1, first.y2))
         if apart:
             # facing vertical edges that do not overlap along y: run along the lower piece, then up the other
             left, right = sorted((first, second), key=lambda edge: edge.x1)

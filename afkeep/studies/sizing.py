@@ -105,8 +105,9 @@ def extracted(folder, changes):
         found = []
         for index, line in enumerate(lines):
             words = line.split()
-            if len(words) > 5 and words[0][:1] in "Xx" and words[5] == f"sg13_lv_{device.kind}" and \
-                    words[2].lower() == device.gate.lower() and sorted(w.lower() for w in (words[1], words[3])) == channel:
+            if len(words) <= 5 or words[0][:1] not in "Xx" or words[5] != f"sg13_lv_{device.kind}":
+                continue
+            if words[2].lower() == device.gate.lower() and sorted(w.lower() for w in (words[1], words[3])) == channel:
                 found.append(index)
         if not found:
             raise SizingError(f"{path}: no transistor of {name} ({device.kind}, gate {device.gate})")
