@@ -3,12 +3,12 @@ PYTHON := $(VENV)/bin/python
 BUILD := build
 SHELL := /bin/bash
 
-.PHONY: all views lib update pinaccess signoff sizing comparison charlib pdkmaster test clean
+.PHONY: all views lib update pinaccess block signoff sizing comparison charlib pdkmaster test clean
 
 CORNERS := tt,ss,fs
 JOBS ?= 2
 
-all: views pinaccess signoff
+all: views pinaccess block signoff
 
 # the virtual environment is built from requirements.txt when it is missing or older
 $(VENV)/installed: requirements.txt
@@ -39,8 +39,23 @@ update: lib
 pinaccess: views
 	$(PYTHON) -m afkeep.studies.pinaccess --lef $(BUILD)/lef/afkeep.lef --out $(BUILD)/pinaccess
 
+# the block tree4 placed and routed by ORFS on a copy of the kit's platform with the Afkeep cells
+# (doc/block.rst); the flow's own folders are under build/block/flow
+FLOW_HOME ?= /opt/orfs/flow
+TREE4 := $(BUILD)/block/flow/results/ihp-sg13g2/tree4/base
+
+block: views
+	$(PYTHON) -m afkeep.block.netlist tree4 --out $(BUILD)/block/tree4.v
+	$(PYTHON) -m afkeep.block.platform --out $(BUILD)/block/platform --lef $(BUILD)/lef/afkeep.lef \
+		--tracks $(BUILD)/lef/afkeep_tracks.tcl --gds $(BUILD)/gds
+	rm -rf $(BUILD)/block/flow && mkdir -p $(BUILD)/block/flow
+	$(MAKE) -C $(BUILD)/block/flow -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/tree4/config.mk NUM_CORES=$(JOBS)
+	$(PYTHON) -m afkeep.block.compare --every-physical $(BUILD)/block/tree4.v $(TREE4)/6_final_cells.v
+	$(PYTHON) -m afkeep.block.picture $(TREE4)/6_final.gds --layers $(BUILD)/block/platform/sg13g2.lyp \
+		--out $(BUILD)/block/tree4.png
+
 # signoff exits non-zero on SIGNOFF FAIL and SIGNOFF ERROR, and the log's last line is the verdict
-signoff: lib
+signoff: lib block
 	signoff run signoff/afkeep.toml 2>&1 | tee $(BUILD)/signoff-afkeep.log; test $${PIPESTATUS[0]} -eq 0
 	signoff run signoff/hardening.toml 2>&1 | tee $(BUILD)/signoff-hardening.log; test $${PIPESTATUS[0]} -eq 0
 

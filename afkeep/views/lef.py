@@ -158,6 +158,8 @@ def macro(canvas, cell_class, ports):
     lines = [f"MACRO {canvas.name}", f"  CLASS {cell_class} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {canvas.name} 0 0 ;",
              f"  SIZE {number(width)} BY {number(t.HEIGHT)} ;", "  SYMMETRY X Y ;", f"  SITE {t.SITE_NAME} ;"]
     left = {metal: shapes[metal].dup() for metal in METALS}
+    # the cell's own Via1 cuts are given too, so that the router keeps its vias at cut spacing from them
+    cuts_left = shapes["Via1"].dup()
     owners = {}
     for net in ports:
         if net not in canvas.pins:
@@ -175,15 +177,19 @@ def macro(canvas, cell_class, ports):
         else:
             lines += antenna(canvas, shapes, net, metal, pin["direction"])
         lines.append("    PORT")
-        for layer in METALS:
-            if metal[layer].is_empty():
+        cuts = shapes["Via1"].interacting(metal["Metal1"]).interacting(metal["Metal2"])
+        cuts_left -= cuts
+        for layer, region in (("Metal1", metal["Metal1"]), ("Via1", cuts), ("Metal2", metal["Metal2"])):
+            if region.is_empty():
                 continue
-            left[layer] -= metal[layer]
+            if layer in left:
+                left[layer] -= region
             lines.append(f"      LAYER {layer} ;")
-            lines += [f"        {rect(box)}" for box in rectangles(metal[layer], f"{canvas.name} {layer}")]
+            lines += [f"        {rect(box)}" for box in rectangles(region, f"{canvas.name} {layer}")]
         lines += ["    END", f"  END {net}"]
 
-    obstruction = [(layer, rectangles(left[layer], f"{canvas.name} {layer}")) for layer in METALS
+    left["Via1"] = cuts_left
+    obstruction = [(layer, rectangles(left[layer], f"{canvas.name} {layer}")) for layer in ("Metal1", "Via1", "Metal2")
                    if not left[layer].is_empty()]
     if obstruction:
         lines.append("  OBS")

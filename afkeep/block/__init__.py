@@ -1,0 +1,1 @@
+"""Placed and routed blocks of the Afkeep row cells."""

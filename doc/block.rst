@@ -1,0 +1,202 @@
+Placed and routed block
+=======================
+
+``tree4`` is the first block built from the row cells. It is a two-level
+dual-rail AND of four single-rail inputs: ``afkeep_and2dr_1`` cells ``and0``
+(a0, a1) and ``and1`` (a2, a3) feed ``and2``, whose rails are the outputs y and
+y_n. The true rail of each input is the port itself, and its false rail is made
+by an ``afkeep_inv_1`` (``inv0`` to ``inv3``). ``make block`` writes the
+netlist, copies the ORFS platform, runs the flow and checks its result, and
+``make`` runs it before signoff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - a0, a1, a2, a3
+     - input
+     - single-rail inputs
+   * - y
+     - output
+     - a0 & a1 & a2 & a3
+   * - y_n
+     - output
+     - !(a0 & a1 & a2 & a3), the false rail
+   * - VDD, VSS
+     - supply
+     - two Metal4 straps each, as block pins
+
+Netlist
+-------
+
+The block is described in Python in ``afkeep/block/netlist.py``, and
+``python -m afkeep.block.netlist tree4 --out build/block/tree4.v`` writes its
+gate-level Verilog. Each instance is checked against the cell definitions in
+``afkeep.cells`` before anything is written. An unknown cell or pin, a cell pin
+or block port left unconnected, a net with no driver or two drivers, and a net
+that nothing reads are refused with a message naming them. Tap and fill cells
+have no logic pins and are refused too, because the flow places them.
+
+Platform
+--------
+
+The flow runs on a platform in ``build/block/platform`` that
+``python -m afkeep.block.platform`` copies from the kit's ihp-sg13g2 platform
+under ``FLOW_HOME``. The kit's technology LEF, KLayout technology and layer
+properties, RC settings, extraction rules and fill rules are copied unchanged,
+and the copy fails with the kit file's name when one is missing. The cell LEF,
+the tt and ss Liberty files, the cell GDS files, the site ``AfkeepSite``, the
+track definition, the tap and fill cells and the power grid are the library's.
+
+The cell LEF gives each cell's Via1 cuts as well as its Metal1 and Metal2, in
+the pin that owns them or as obstructions. Without them the detailed router
+placed an access via 5 nm from a Via1 of pin Y_N of ``and1`` (rule V1.b,
+0.22 um), and the routed check failed.
+
+The power grid follows the cell rails with Metal1 stripes 0.44 um wide and
+joins them to Metal4 straps 1.2 um wide, one VDD and one VSS strap on every
+14.4 um, through Via1 to Via3 stacks on the rails. The straps run over the whole
+die height and are the block's supply pins. The kit's core ring on TopMetal1
+and TopMetal2 is not used, because it is meant for cores of 100 um and more.
+
+Floorplan and placement
+-----------------------
+
+The die is 34.56 x 32.76 um and the core 28.80 x 21.84 um, four rows of 60
+sites. The floorplan places rows on whole row heights from the die origin, so
+the core starts one row (5.46 um) above the die edge. Both track grids keep
+their offsets from the die origin, so the cells' own tracks are the router's.
+The inputs are on Metal3 at the left edge and the outputs on Metal3 at the
+right edge.
+
+Every row starts and ends with ``afkeep_tap_1``, placed by ``place_endcaps``.
+No taps are placed inside the rows, because each cell ties its own wells
+(:doc:`template`). The flow fills the remaining sites with ``afkeep_fill_4``,
+``_2`` and ``_1``, largest first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - y (um)
+     - Orientation
+     - Cells from left to right, x in um
+   * - 0
+     - 5.46
+     - R0
+     - tap, inv1 (4.32), inv2 (8.64), inv0 (12.00), tap
+   * - 1
+     - 10.92
+     - MX
+     - tap, and0 (5.76), tap
+   * - 2
+     - 16.38
+     - R0
+     - tap, inv3 (7.20), and2 (13.44), tap
+   * - 3
+     - 21.84
+     - MX
+     - tap, and1 (5.76), tap
+
+.. list-table::
+   :header-rows: 1
+
+   * - Result
+     - Value
+   * - Die area
+     - 1132.19 um2
+   * - Core area
+     - 628.99 um2
+   * - Logic cells
+     - 4 ``afkeep_inv_1``, 3 ``afkeep_and2dr_1``, 304.01 um2
+   * - Taps
+     - 8 ``afkeep_tap_1``, 62.90 um2
+   * - Fills
+     - 6 ``afkeep_fill_1``, 7 ``afkeep_fill_2``, 20 ``afkeep_fill_4``, 262.08 um2
+   * - Utilisation
+     - 58.3 % (logic cells and taps over the core), 48.3 % for the logic cells alone
+   * - Routing
+     - 161 um of wire (Metal2 31, Metal3 75, Metal4 54) and 65 vias, no detailed routing violation
+   * - Worst slack
+     - 0.35 ns against the virtual clock
+
+Flow
+----
+
+The flow is OpenROAD-flow-scripts, started as
+``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/tree4/config.mk`` in
+``build/block/flow``, which is also its ``WORK_HOME``. ``SYNTH_NETLIST_FILES``
+points at the generated netlist, so nothing is synthesised. tree4 has no clock,
+so ``flow/tree4/constraint.sdc`` times the ports against a virtual clock of
+2 ns with 0.4 ns input and output delays.
+
+The library has one size of each cell and no buffer, tie or antenna cell, so no
+step may change the netlist. Every logic cell is ``dont_use``, port buffering,
+tie repair, antenna repair, the incremental repair after global routing and
+timing repair after the clock tree are switched off, and the pin swaps of timing
+repair are skipped. The floorplan's timing repair, the resizer's
+``repair_design`` and ``clock_tree_synthesis`` still stop when they find no
+buffer (RSZ-0022, RSZ-0110), so ``flow/tree4/keep_netlist.tcl`` replaces them
+before those steps. It refuses to skip the clock tree when a clock has a source.
+The flow's own ``make lvs`` is not used, because signoff does LVS.
+
+The step times below were measured with ``taskset -c 6,7`` and
+``NUM_CORES=2``. The whole ORFS run took 35.0 s of wall time, the steps 13.5 s;
+the rest is spent starting OpenROAD and the flow's own scripts around each step. ``make block`` took 70.1 s with
+the views.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time (s)
+   * - Netlist and constraints (1_1, 1_2, 1_synth)
+     - 0.67
+   * - Floorplan, macro placement, taps, power grid (2_1 to 2_4)
+     - 1.24
+   * - Global placement, pins, resizer, detailed placement (3_1 to 3_5)
+     - 1.71
+   * - Clock tree (4_1, skipped)
+     - 0.35
+   * - Global route (5_1)
+     - 2.96
+   * - Detailed route (5_2)
+     - 3.16
+   * - Fill cells and metal fill (5_3, 6_1)
+     - 0.53
+   * - Final report and extraction (6_report)
+     - 0.99
+   * - GDS merge (6_1_merge)
+     - 1.91
+
+Netlist check
+-------------
+
+After the flow, ``python -m afkeep.block.compare --every-physical`` reads the
+generated netlist and ``6_final_cells.v``, which ``flow/tree4/all_cells.tcl``
+writes from the final database with every cell (the flow's ``6_final.v`` leaves
+out cells without logic pins). It compares ports, instances, cells and every
+pin's net, and leaves out only the library's tap and fill cells, which must
+each be placed at least once. The flow added the 8 taps
+(``PHY_EDGE_ROW_*``) and 33 fills (``FILLER_*``) and changed nothing else: the
+7 instances and 26 connections are as generated.
+
+Sign-off
+--------
+
+The ``[routed]`` section of ``signoff/afkeep.toml`` names
+``6_final.odb`` and ``6_final.gds`` in
+``build/block/flow/results/ihp-sg13g2/tree4/base``. Signoff's routed check
+finds every row cell in the block as now drawn, no violation in the kit's
+KLayout deck, and 98 devices that match in LVS. It does not judge the block's
+timing, antennas or density.
+
+``python -m afkeep.block.picture`` draws the routed layout into
+``build/block/tree4.png`` with KLayout, showing the wells, diffusion, poly and
+Metal1 to Metal5. The copy below was written by ``make block`` on 2026-12-23 on
+the development machine, from the commit that brought in the block.
+
+.. image:: tree4.png
+   :alt: tree4 as routed

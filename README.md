@@ -26,7 +26,11 @@ missing, so these two commands do all the set-up:
 `make` also characterises every cell at tt, ss and fs on the netlists that
 `signoff extract` writes (`python -m afkeep.char`, about 9 minutes on two cores) and
 writes `build/lib/afkeep_CORNER.lib`, which signoff compares with the committed
-`lib/` files. `make update` copies rebuilt views over the committed ones after a
+`lib/` files. `make block` writes the netlist of the block tree4, copies the kit's ihp-sg13g2
+ORFS platform with the Afkeep cells into `build/block/platform`, places and routes
+the block, and checks that the flow left its netlist unchanged apart from tap and
+fill cells (`doc/block.rst`). `make` runs it before signoff, whose routed check
+judges the result. `make update` copies rebuilt views over the committed ones after a
 generator has changed, the Liberty files first, because the Verilog view takes its
 `specify` delays from `lib/afkeep_tt.lib`. `make pinaccess` places every row cell in R0 and MX rows and checks with
 OpenROAD's pin access that each signal pin has two access points on track. `make`
@@ -63,5 +67,5 @@ specification that is not built yet.
 
 The cells, their sizes and their figures are described in `doc/cells.rst`, their
 characterisation and the comparison with the kit's cells in
-`doc/characterisation.rst`, the template in `doc/template.rst`, and the design
+`doc/characterisation.rst`, the routed block in `doc/block.rst`, the template in `doc/template.rst`, and the design
 review in `doc/design_review.rst`.
