@@ -57,14 +57,16 @@ def specify(chosen, path):
                 continue
             arcs = logic.Cell(cell.name, list(cell.inputs), dict(cell.outputs), logic.pairs(cell.legal)).arcs()
             delays[cell.name] = [(arc.related, arc.output, *(point(text, cell.name, arc, kind, path)
-                                                             for kind in ("cell_rise", "cell_fall"))) for arc in arcs]
+                                                             for kind in ("cell_rise", "cell_fall")), arc.when)
+                                 for arc in arcs]
     except (liberty_file.LibertyError, logic.LogicError) as error:
         raise BuildError(str(error)) from None
     return delays
 
 
 def point(text, name, arc, kind, path):
-    slews, loads, rows = liberty_file.values(liberty_file.timing(text, name, arc.output, arc.related, path), kind, path)
+    body = liberty_file.timing(text, name, arc.output, arc.related, path, arc.when)
+    slews, loads, rows = liberty_file.values(body, kind, path)
     try:
         return rows[slews.index(verilog.SPECIFY_SLEW)][loads.index(verilog.SPECIFY_LOAD)]
     except ValueError:

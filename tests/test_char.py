@@ -287,3 +287,32 @@ def test_edge_that_does_not_settle_fails():
     run = {(0.02e-9, 1e-15): point(5e-9)}
     with pytest.raises(tables.TableError, match="does not settle"):
         tables.build("positive_unate", [run], [0.02e-9], [1e-15], 1.2, 8e-9)
+
+
+def test_dual_rail_xor_arcs_split_by_side_state():
+    xor = logic.Cell("xor", ["A", "A_N", "B", "B_N"], {"Y": "(A & B_N) | (A_N & B)"}, {"A": "A_N", "B": "B_N"})
+    arcs = {(arc.related, arc.when): arc.sense for arc in xor.arcs()}
+    assert arcs["A", "!B&B_N"] == "positive_unate"
+    assert arcs["A", "B&!B_N"] == "negative_unate"
+    assert arcs["B_N", "A&!A_N"] == "positive_unate"
+    assert len(arcs) == 8
+
+
+def test_conditional_arc_is_found_by_its_condition():
+    made = tables.build("positive_unate", [{(0.02e-9, 1e-15): point()}], [0.02e-9], [1e-15], 1.2, 20e-9)
+    rising = logic.Arc("A", "Y", "positive_unate", [{"B": 0}], "!B")
+    falling = logic.Arc("A", "Y", "negative_unate", [{"B": 1}], "B")
+    text = liberty.library(liberty.header("test", TT, [0.02e-9], [1e-15], "a test"),
+                           [liberty.cell("xor", 1.0, {"Y": "(A^B)"}, ["A", "B"],
+                                         {"A": (1e-15, 1e-15), "B": (1e-15, 1e-15)},
+                                         [(rising, made), (falling, made)], [("A", 1e-9)])])
+    assert "negative_unate" in liberty.timing(text, "xor", "Y", "A", "t.lib", "B")
+    assert "positive_unate" in liberty.timing(text, "xor", "Y", "A", "t.lib", "!B")
+    with pytest.raises(liberty.LibertyError, match="no arc from A to Y when A"):
+        liberty.timing(text, "xor", "Y", "A", "t.lib", "A")
+
+
+def test_conditional_specify_path():
+    from afkeep.views import verilog
+    text = verilog.module(cells.get("afkeep_inv_1"), [("A", "Y", 0.1, 0.2, "B&!B_N")])
+    assert "    if ((B) && (!B_N)) (A => Y) = (0.1000, 0.2000);" in text

@@ -73,7 +73,8 @@ def described(name):
 
 
 def arc_name(arc):
-    return f"{arc.related}_{arc.output}"
+    condition = "_".join(f"{pin}{value}" for pin, value in arc.sides[0].items()) if arc.when else ""
+    return f"{arc.related}_{arc.output}" + (f"_when_{condition}" if condition else "")
 
 
 def simulate(cell, corner, netlist, out, jobs):

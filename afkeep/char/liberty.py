@@ -88,12 +88,14 @@ def cell(name, area, functions, inputs, capacitances, arcs, leakage):
         for arc, tables in arcs:
             if arc.output != output:
                 continue
-            lines += ["      timing () {", f'        related_pin : "{arc.related}";',
+            condition = [f'        when : "{arc.when}";', f'        sdf_cond : "{arc.when}";'] if arc.when else []
+            lines += ["      timing () {", f'        related_pin : "{arc.related}";', *condition,
                       f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
             for kind, values in (("cell_rise", tables.rise), ("rise_transition", tables.rise_transition),
                                  ("cell_fall", tables.fall), ("fall_transition", tables.fall_transition)):
                 lines += table(kind, "delay_template", tables, values, TIME, 8)
-            lines += ["      }", "      internal_power () {", f'        related_pin : "{arc.related}";']
+            lines += ["      }", "      internal_power () {", f'        related_pin : "{arc.related}";',
+                      *condition[:1]]
             for kind, values in (("rise_power", tables.rise_energy), ("fall_power", tables.fall_energy)):
                 lines += table(kind, "energy_template", tables, values, ENERGY, 8)
             lines += ["      }"]
@@ -157,8 +159,8 @@ def values(body, kind, source):
     return index_1, index_2, rows
 
 
-def timing(text, cell, output, related, source):
-    """The timing group body of one arc."""
+def timing(text, cell, output, related, source, when=""):
+    """The timing group body of one arc, with its condition where it has one."""
     cells = dict(blocks(text, "cell", source))
     if cell not in cells:
         raise LibertyError(f"{source}: no cell {cell}")
@@ -166,6 +168,8 @@ def timing(text, cell, output, related, source):
     if output not in pins:
         raise LibertyError(f"{source}: {cell} has no pin {output}")
     for _, body in blocks(pins[output], "timing", source):
-        if re.search(rf'related_pin\s*:\s*"{re.escape(related)}"', body):
+        found = re.search(r'\bwhen\s*:\s*"([^"]*)"', body)
+        if re.search(rf'related_pin\s*:\s*"{re.escape(related)}"', body) and (found.group(1) if found else "") == when:
             return body
-    raise LibertyError(f"{source}: {cell} has no arc from {related} to {output}")
+    condition = f" when {when}" if when else ""
+    raise LibertyError(f"{source}: {cell} has no arc from {related} to {output}{condition}")

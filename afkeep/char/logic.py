@@ -105,6 +105,7 @@ class Arc:
     output: str
     sense: str
     sides: list = field(default_factory=list)
+    when: str = ""
 
 
 @dataclass
@@ -167,9 +168,18 @@ class Cell:
                     sides.append({pin: value for pin, value in levels.items() if pin not in (related, partner)})
                 if not sides:
                     continue
-                if len(senses) != 1:
+                if len(senses) == 1:
+                    found.append(Arc(related, output, senses.pop(), sides))
+                    continue
+                # a pin whose pair partner also decides the output, as A in a dual-rail XOR: one arc for each
+                # side state, with its own sense and condition
+                if not partner:
                     raise LogicError(f"{self.name}: {related} to {output} is not unate")
-                found.append(Arc(related, output, senses.pop(), sides))
+                for side in sides:
+                    levels = dict(side, **{related: 0, partner: 1})
+                    high = dict(side, **{related: 1, partner: 0})
+                    sense = "positive_unate" if evaluate(tree, high) else "negative_unate"
+                    found.append(Arc(related, output, sense, [side], when(side)))
         return found
 
 

@@ -5,8 +5,13 @@ SPECIFY_SLEW = 0.15
 SPECIFY_LOAD = 0.01
 
 
+def condition(when):
+    """A Liberty condition such as B&!B_N as a Verilog expression."""
+    return " && ".join(f"({term.strip()})" for term in when.split("&"))
+
+
 def module(cell, delays=()):
-    """delays lists (related pin, output, rise, fall) in ns."""
+    """delays lists (related pin, output, rise, fall, condition) in ns; the condition is a Liberty when or ""."""
     ports = [*cell.outputs, *cell.inputs]
     lines = ["`celldefine", f"module {cell.name} ({', '.join(ports)});"]
     lines += [f"  output {name};" for name in cell.outputs]
@@ -14,7 +19,9 @@ def module(cell, delays=()):
     lines += [f"  assign {name} = {expression};" for name, expression in cell.outputs.items()]
     if delays:
         lines.append("  specify")
-        lines += [f"    ({related} => {output}) = ({rise:.4f}, {fall:.4f});" for related, output, rise, fall in delays]
+        for related, output, rise, fall, when in delays:
+            path = f"({related} => {output}) = ({rise:.4f}, {fall:.4f});"
+            lines.append(f"    if ({condition(when)}) {path}" if when else f"    {path}")
         lines.append("  endspecify")
     lines += ["endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
