@@ -142,10 +142,11 @@ buffer (RSZ-0022, RSZ-0110), so ``flow/tree4/keep_netlist.tcl`` replaces them
 before those steps. It refuses to skip the clock tree when a clock has a source.
 The flow's own ``make lvs`` is not used, because signoff does LVS.
 
-The step times below were measured with ``taskset -c 6,7`` and
-``NUM_CORES=2``. The whole ORFS run took 35.0 s of wall time, the steps 13.5 s;
-the rest is spent starting OpenROAD and the flow's own scripts around each step. ``make block`` took 70.1 s with
-the views.
+The step times below are the flow's own figures from the CI run of the commit
+that brought in the block (9cc8120), in a fresh clone on two cores
+(``taskset -c 0,1``) on 2026-12-23. The steps took 9.2 s, and ``make block`` took
+24 s from the netlist to the picture; the rest is spent starting OpenROAD and the
+flow's own scripts around each step.
 
 .. list-table::
    :header-rows: 1
@@ -153,23 +154,23 @@ the views.
    * - Step
      - Time (s)
    * - Netlist and constraints (1_1, 1_2, 1_synth)
-     - 0.67
+     - 0.46
    * - Floorplan, macro placement, taps, power grid (2_1 to 2_4)
-     - 1.24
+     - 0.84
    * - Global placement, pins, resizer, detailed placement (3_1 to 3_5)
-     - 1.71
+     - 1.14
    * - Clock tree (4_1, skipped)
-     - 0.35
+     - 0.21
    * - Global route (5_1)
-     - 2.96
+     - 1.55
    * - Detailed route (5_2)
-     - 3.16
+     - 1.98
    * - Fill cells and metal fill (5_3, 6_1)
-     - 0.53
+     - 0.40
    * - Final report and extraction (6_report)
-     - 0.99
+     - 0.93
    * - GDS merge (6_1_merge)
-     - 1.91
+     - 1.71
 
 Netlist check
 -------------

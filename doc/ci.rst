@@ -13,7 +13,8 @@ OpenROAD-flow-scripts under ``FLOW_HOME``.
 
 ``make`` also extracts every cell with ``signoff extract`` and characterises it at
 tt, ss and fs (``make lib``) before the signoff runs, whose ``rebuilt`` check compares
-the new Liberty files with the committed ones.
+the new Liberty files with the committed ones, and places and routes the block tree4
+(``make block``), whose result the routed check judges.
 
 The stage times below were measured on two cores (``taskset -c 0,1``) in a fresh
 clone of the commit that brought in the characteriser (551b2e7), with an empty HOME,
@@ -42,6 +43,11 @@ cells at three corners, with the same Liberty files byte for byte. The rest of
    * - Whole run
      - 60
      - 979
+
+The block came in with the next commit (9cc8120), whose CI run in a fresh clone on
+the same two cores took 1028 s. ``make block`` took 24 s of it, from the netlist to
+the picture, and the flow's steps 9.2 s (``doc/block.rst``). The Via1 cuts that the
+LEF gained with it change no layout.
 
 The routing of ``afkeep_and2dr_1`` takes most of the layout stage, and it is run
 twice, once in the tests and once in ``make``. OpenROAD's pin access takes about 10 s of the layout stage.
