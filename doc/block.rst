@@ -64,6 +64,10 @@ and TopMetal2 is not used, because it is meant for cores of 100 um and more.
 Floorplan and placement
 -----------------------
 
+The placement and results below come from ``make block`` on the development
+machine at the commit that brought in the block, and the CI run of that commit
+gave the same wire length, via count and worst slack.
+
 The die is 34.56 x 32.76 um and the core 28.80 x 21.84 um, four rows of 60
 sites. The floorplan places rows on whole row heights from the die origin, so
 the core starts one row (5.46 um) above the die edge. Both track grids keep
