@@ -316,3 +316,21 @@ def test_conditional_specify_path():
     from afkeep.views import verilog
     text = verilog.module(cells.get("afkeep_inv_1"), [("A", "Y", 0.1, 0.2, "B&!B_N")])
     assert "    if ((B) && (!B_N)) (A => Y) = (0.1000, 0.2000);" in text
+
+
+def test_second_rail_of_an_xor_reuses_the_first_rails_run():
+    xor = logic.Cell("xor", ["A", "A_N", "B", "B_N"], {"Y": "(A & B_N) | (A_N & B)"}, {"A": "A_N", "B": "B_N"})
+    found = characterise.mirrors(xor, xor.arcs())
+    assert found == {"A_N_Y_when_B0_B_N1": "A_Y_when_B0_B_N1", "A_N_Y_when_B1_B_N0": "A_Y_when_B1_B_N0",
+                     "B_N_Y_when_A0_A_N1": "B_Y_when_A0_A_N1", "B_N_Y_when_A1_A_N0": "B_Y_when_A1_A_N0"}
+    assert characterise.mirrors(DUAL, DUAL.arcs()) == {}
+
+
+def test_swapped_run_trades_edges_and_sources():
+    sample = point(100e-12, 200e-12, charge_1=-1e-15, charge_2=-2e-15, pin_1=-3e-15, pin_2=4e-15,
+                   partner_1=5e-15, partner_2=-6e-15)
+    turned = characterise.swapped({(1.0, 2.0): sample})[1.0, 2.0]
+    assert (turned["delay_1"], turned["delay_2"]) == (200e-12, 100e-12)
+    assert (turned["charge_1"], turned["charge_2"]) == (-2e-15, -1e-15)
+    assert (turned["pin_1"], turned["pin_2"], turned["partner_1"], turned["partner_2"]) == (-6e-15, 5e-15, 4e-15, -3e-15)
+    assert sorted(turned) == sorted(sim.FIELDS)

@@ -77,10 +77,36 @@ def arc_name(arc):
     return f"{arc.related}_{arc.output}" + (f"_when_{condition}" if condition else "")
 
 
+def mirrors(cell, arcs):
+    """{arc name: arc name} of each arc from a pair's second rail whose run is that of the arc from the first
+    rail into the same output in the same side state, with its two edges swapped."""
+    found = {}
+    for arc in arcs:
+        if arc.related in cell.pairs.values():
+            for other in arcs:
+                if (other.related == cell.partner(arc.related) and other.output == arc.output
+                        and other.sides == arc.sides and other.sense != arc.sense):
+                    found[arc_name(arc)] = arc_name(other)
+    return found
+
+
+def swapped(run):
+    """A run seen from the partner's side: its rise is the run's fall, and the two sources trade places."""
+    turned = {}
+    for point, values in run.items():
+        turned[point] = {name: values[name[:-1] + ("2" if name.endswith("1") else "1")]
+                         for name in values if name[-2:] in ("_1", "_2") and not name.startswith(("pin", "partner"))}
+        turned[point].update(pin_1=values["partner_2"], pin_2=values["partner_1"],
+                             partner_1=values["pin_2"], partner_2=values["pin_1"])
+    return turned
+
+
 def simulate(cell, corner, netlist, out, jobs):
     """Grid runs of every arc and side state, then one more round on the points added where a delay bends;
     returns [(arc, Tables, runs)] and the leakage of each state."""
     arcs = cell.arcs()
+    mirrored = mirrors(cell, arcs)
+    simulated = [arc for arc in arcs if arc_name(arc) not in mirrored]
 
     def grid(arc, side, number, points, round_):
         folder = Path(out, corner["name"], cell.name, f"{arc_name(arc)}_{number}_{round_}")
@@ -93,7 +119,7 @@ def simulate(cell, corner, netlist, out, jobs):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         for round_ in (0, 1):
             futures = {}
-            for arc in arcs:
+            for arc in simulated:
                 slews, loads = indexes[arc_name(arc)]
                 for number, side in enumerate(arc.sides):
                     wanted = [(slew, load) for slew in slews for load in loads
@@ -102,11 +128,15 @@ def simulate(cell, corner, netlist, out, jobs):
                         futures[arc_name(arc), number] = pool.submit(grid, arc, side, number, wanted, round_)
             for key, future in futures.items():
                 runs[key].update(future.result())
+            for name, source in mirrored.items():
+                indexes[name] = indexes[source]
+                for number in range(len(next(arc for arc in arcs if arc_name(arc) == name).sides)):
+                    runs[name, number] = swapped(runs[source, number])
             for arc in arcs:
                 name = arc_name(arc)
                 found = [runs[name, number] for number in range(len(arc.sides))]
                 made[name] = tables.build(arc.sense, found, *indexes[name], corner["vdd"], sim.WINDOW)
-                if round_ == 0:
+                if round_ == 0 and name not in mirrored:
                     extra_slews, extra_loads = tables.refine(made[name])
                     indexes[name] = (sorted(set(indexes[name][0]) | set(extra_slews)),
                                      sorted(set(indexes[name][1]) | set(extra_loads)))
