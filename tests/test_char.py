@@ -332,5 +332,6 @@ def test_swapped_run_trades_edges_and_sources():
     turned = characterise.swapped({(1.0, 2.0): sample})[1.0, 2.0]
     assert (turned["delay_1"], turned["delay_2"]) == (200e-12, 100e-12)
     assert (turned["charge_1"], turned["charge_2"]) == (-2e-15, -1e-15)
-    assert (turned["pin_1"], turned["pin_2"], turned["partner_1"], turned["partner_2"]) == (-6e-15, 5e-15, 4e-15, -3e-15)
+    sources = (turned["pin_1"], turned["pin_2"], turned["partner_1"], turned["partner_2"])
+    assert sources == (-6e-15, 5e-15, 4e-15, -3e-15)
     assert sorted(turned) == sorted(sim.FIELDS)
