@@ -53,7 +53,7 @@ def specify(chosen, path):
     delays = {}
     try:
         for cell in chosen:
-            if not cell.outputs:
+            if not cell.outputs or not cell.timed:
                 continue
             arcs = logic.Cell(cell.name, list(cell.inputs), dict(cell.outputs), logic.pairs(cell.legal)).arcs()
             delays[cell.name] = [(arc.related, arc.output, *(point(text, cell.name, arc, kind, path)

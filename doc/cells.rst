@@ -231,6 +231,55 @@ that chain8 prints. ``benches/hold.sp`` holds every code as levels, and every co
 wave followed by idle inputs, for 20 us, in ``signoff/hardening.toml`` at tt, ss and
 fs.
 
+Pulse generator
+---------------
+
+``afkeep_pulse_1`` (ports A, VPW, Y) emits one pulse on Y for each rising edge of
+A. Y is the NAND of A and a feedback node F, inverted. F is reset high through MPR
+while A is low. Once Y is high, F falls through MND (gate Y) and the bias device MNW
+(gate VPW), and the keeper MNK with MNKA then holds it low until A falls. A held
+high therefore gives exactly one pulse, a pulse never outlasts A, and the fall of A
+gives none. With VPW below the threshold of MNW, F never falls and Y follows A.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Gate
+     - Role
+     - Width (um)
+   * - MNA, MNF, MPA, MPF
+     - A, F
+     - NAND of A and F
+     - 0.6, 0.6, 0.4, 0.15
+   * - MNY, MPY
+     - N
+     - output inverter
+     - 0.74, 1.6
+   * - MPR
+     - A
+     - reset of F while A is low
+     - 0.5
+   * - MND, MNW
+     - Y, VPW
+     - pulldown of F, starved by the bias
+     - 0.15, 2.2 (two fingers)
+   * - MNK, MNKA
+     - N, A
+     - keeper of F while A is high
+     - 0.15 each
+
+The cell is 15 sites (39.3 um2). VPW is a bias and enters on a Metal2 strip on
+inner track 9, away from the rails, and its LEF pin is USE POWER. The logic check
+sees VPW at VDD and cannot judge a pulse against a function, so the bench ``pulse``
+stands in for the cell's logic and arcs (``signoff/afkeep.toml``), and the Verilog
+view gives Y = A, the settled level. The width is 269.5 ps at VDD and 309.8 ps at
+0.6 V at tt, and 493.8 and 538.6 ps at ss (``runs/pulse_widths.md``). Above 0.8 V
+the series device MND limits the pulldown of F, so the width moves little there.
+The rows and their limits, 150 to 550 ps, are in ``signoff/pulse.limits.toml``,
+with the launch of eight ``afkeep_and2dr_1`` stages from two generators
+(``benches/pulse_launch.sp``).
+
 Cells still to be built
 -----------------------
 

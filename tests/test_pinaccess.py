@@ -194,8 +194,9 @@ def test_missing_input_fails(tmp_path, which):
 def test_openroad_on_the_committed_inverter(tmp_path):
     # the full LEF takes about ten seconds in pin_access, so CI's make pinaccess judges it
     text = (ROOT / "lef/afkeep.lef").read_text()
-    text = re.sub(r"(?ms)^MACRO afkeep_and2dr_1$.*?^END afkeep_and2dr_1$\n", "", text)
-    assert "afkeep_and2dr_1" not in text
+    for cell in ("afkeep_and2dr_1", "afkeep_pulse_1"):
+        text = re.sub(rf"(?ms)^MACRO {cell}$.*?^END {cell}$\n", "", text)
+        assert cell not in text
     lef = tmp_path / "afkeep.lef"
     lef.write_text(text)
     report, problems = pinaccess.run(lef, ROOT / "lef/afkeep_tracks.tcl", TECH_LEF, tmp_path / "run")

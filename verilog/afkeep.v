@@ -32,6 +32,14 @@ endmodule
 `endcelldefine
 
 `celldefine
+module afkeep_pulse_1 (Y, A);
+  output Y;
+  input A;
+  assign Y = A;
+endmodule
+`endcelldefine
+
+`celldefine
 module afkeep_tap_1 ();
 endmodule
 `endcelldefine

@@ -2,7 +2,7 @@
 
 import dataclasses
 
-from . import domino, ring, static
+from . import domino, pulse, ring, static
 
 
 @dataclasses.dataclass(frozen=True)
@@ -14,11 +14,12 @@ class CellDef:
     draw: object
     outputs: dict  # output pin: Verilog expression of the inputs
     inputs: tuple = ()
-    kind: str = "static"  # static, domino, ring
+    kind: str = "static"  # static, domino, pulse, ring
     route: str = "klayout.db"
     pmos: bool = True
     bars: bool = True
     legal: str = ""
+    timed: bool = True  # the Verilog view takes specify delays from the typical Liberty
 
     @property
     def source(self):
@@ -31,6 +32,8 @@ CELLS = {cell.name: cell for cell in (
     CellDef("afkeep_inv_1", static, static.INV_1, 5, static.draw_inv, {"Y": "~A"}, ("A",)),
     CellDef("afkeep_and2dr_1", domino, domino.AND2DR_1, domino.AND2DR_SITES, domino.draw_and2dr,
             {"Y": "A & B", "Y_N": "A_N | B_N"}, ("A", "A_N", "B", "B_N"), kind="domino", legal=DUAL_RAIL),
+    CellDef("afkeep_pulse_1", pulse, pulse.PULSE_1, pulse.PULSE_SITES, pulse.draw_pulse,
+            {"Y": "A"}, ("A",), kind="pulse", timed=False),
     CellDef("afkeep_tap_1", ring, ring.EMPTY, 3, ring.draw_tap, {}, kind="ring", pmos=False),
     CellDef("afkeep_fill_1", ring, ring.EMPTY, 1, ring.draw_fill, {}, kind="ring", pmos=False, bars=False),
     CellDef("afkeep_fill_2", ring, ring.EMPTY, 2, ring.draw_fill, {}, kind="ring", pmos=False),

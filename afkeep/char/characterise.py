@@ -166,6 +166,9 @@ def characterise(names, corner, netlists, out, jobs):
     """Liberty lines of each named cell at one corner."""
     groups = []
     for name in names:
+        # a pulse has no combinational model, so it gets no Liberty group until the characteriser has one
+        if name in library.CELLS and not library.get(name).timed:
+            continue
         cell, area = described(name)
         if cell is None:
             groups.append(liberty.physical(name, area, filler="fill" in name))
