@@ -99,11 +99,11 @@ def widths_around(items, widths, index):
     return max(widths[items[side]] for side in (index - 1, index + 1) if 0 <= side < len(items))
 
 
-def draw_rows(canvas, circuit, p_chains, n_chains, order, inputs, outputs, attempts=10, gaps=None):
+def draw_rows(canvas, circuit, p_chains, n_chains, order, inputs, outputs, attempts=10, gaps=None, extra=None):
     """Place the chains, contact every gate, tie the supplies and route the rest.
 
     gaps gives the space after each P chain, where it should be wider than the Activ spacing to leave
-    a channel for wires."""
+    a channel for wires. extra(canvas) draws what a cell adds before routing, such as a bias pin."""
     widths = {device.name: device.finger_width for device in circuit.devices}
     gate_net = {device.name: device.gate for device in circuit.devices}
     chains = {}
@@ -134,6 +134,8 @@ def draw_rows(canvas, circuit, p_chains, n_chains, order, inputs, outputs, attem
             if region.net == supply and region.contacts:
                 low, high = (0, region.contacts[0]) if supply == "VSS" else (region.contacts[1], t.HEIGHT)
                 route.stub(canvas, region.x, low, high, net=supply)
+    if extra:
+        extra(canvas)
     tracks = t.inner_tracks(canvas.width)
     pins = {net: (tracks, *PIN_REACH, 2) for net in (*inputs, *outputs)}
     costly = [(layer, 0, low, canvas.width, high, PAD_ROW_COST) for layer in ("Metal1", "Metal2")
