@@ -86,7 +86,8 @@ foreach stage 1 2 3 4 5 6 7 8
 end
 let both_rails_fraction = both / supply
 
-* equation 3.14 at stage 4, third true wave
+* stage condition at stage 4, third true wave (equation 3.14 in Section 3.4 of the
+* dissertation Asynchronous Wave Pipelines for Energy Efficient Gigahertz VLSI)
 * R falls in every wave and X only in true ones, so this is R's fifth fall. X
 * precharges only once R and its inputs (y3) are low, so its pullup is timed from
 * the later of the two, and pullup_waits_for_r says which (1 for R).

@@ -121,6 +121,38 @@ B drives 2.9 um of lockout PMOS (MPLB and both MPLBY) and B_N the same width
 drives the 1.2 um foot and B_N the 0.9 um MNBN, and ``and2_figures`` gives 6.75 fF
 on B against 6.24 fF on B_N at tt. A and A_N each drive one NMOS only.
 
+Two input capacitances are given for the cell, and they measure different things.
+``and2_figures`` takes the charge of a full rail-to-rail ramp over VDD with every
+other rail low, which is the spacer that a wave starts from. The Liberty takes the
+charge of a 60 ps ramp into a 1 fF load in the side state of the pin's arc, where
+the other pair is high (A high for B, B high for A), and gives the mean of the
+rising and falling figures as ``capacitance``. The Liberty figures are the larger
+on every pin, most of all on A and A_N.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - ``and2_figures``, spacer (fF)
+     - Liberty, side state of the arc (fF)
+   * - A
+     - 1.32
+     - 2.30
+   * - A_N
+     - 1.39
+     - 2.35
+   * - B
+     - 6.75
+     - 7.65
+   * - B_N
+     - 6.24
+     - 6.31
+
+Both columns are at tt, the first from the run of ``runs/issue12_branch.md`` and the
+second from ``lib/afkeep_tt.lib``. Static timing uses the Liberty figure, and the
+library's target for the input load (``signoff/pending``) is held against the
+``and2_figures`` one.
+
 The sizes were chosen by sizing runs on netlists extracted from the layout, with the
 widths of each set written into its transistors. ``runs/and2dr_sizing.md``
 (``make sizing``) repeats them on the final layout. Against the set ``described``:
@@ -207,7 +239,8 @@ wider than the reset loop shrinks over the first stages and one much narrower do
 not fire at ss. The rows hold the pulse width after stage 8 within 10 % of the width
 after stage 1 on each rail, no stage with both rails high together, and a latency
 per stage below 300 ps, a target of the library's own for waves 1.0 ns apart.
-At stage 4 it also prints the four terms of equation 3.14 of the dissertation
+At stage 4 it also prints the four terms of the stage condition, equation 3.14 in
+Section 3.4 of the dissertation *Asynchronous Wave Pipelines for Energy Efficient Gigahertz VLSI*
 (pulldown and pullup of X, rise and fall of the output inverter), and their margin
 must not be negative.
 
@@ -225,7 +258,7 @@ of a full ramp over VDD, with every other rail low), the energy of one wave and 
 leakage in every held code, beside ``sg13g2_and2_1`` under the same load. A pin
 whose ramp fires the cell on its own (B_N, through the always-on pad) has the charge
 of that switching in its figure. An AC analysis of B checks the capacitance figure.
-``stage_hand`` works the pulldown term of equation 3.14 out from the capacitance on
+``stage_hand`` works the pulldown term of the stage condition out from the capacitance on
 X and its discharge current, and two goals hold it within 0.65 to 1.25 of the term
 that chain8 prints. ``benches/hold.sp`` holds every code as levels, and every code's
 wave followed by idle inputs, for 20 us, in ``signoff/hardening.toml`` at tt, ss and
@@ -341,7 +374,7 @@ B branch at 1.1 um.
      - 13.0 / 25.2
      - 0.46 / 5.25
      -
-   * - Input capacitance A / A_N / B / B_N at tt (fF)
+   * - Input capacitance A / A_N / B / B_N at tt, spacer (fF)
      - 5.77 / 10.00 / 6.17 / 5.38
      - 1.32 / 1.39 / 6.75 / 6.24
      - 1.89 / 2.05 (A / B)

@@ -3,7 +3,8 @@ Design review
 
 The findings below come from the design review of the architecture, its second
 reading, three later cases of a second review of the plan (R1 to R3), and the
-review of the plan after the first cells were measured (P1 to P3 and C1 to C5). Each is
+review of the plan after the first cells were measured (P1 to P3 and C1 to C5), and
+the review of the pulse range, rail functions and Liberty (V4 and V5). Each is
 kept with the test or run that covers it. Where that test does not exist yet, the
 row says so, and the item stands in ``signoff/pending``.
 
@@ -43,16 +44,20 @@ row says so, and the item stands in ``signoff/pending``.
        every input code.
      - ``signoff/hardening.toml`` runs at tt, ss and fs, and its ``hold``
        bench holds every input code for 20 us (row ``hold_evaluation``), X
-       alone by its keeper in the code A = 0, B = 1. The fault itself and the
-       100 us rows are pending.
+       alone by its keeper in the code A = 0, B = 1. The dropped-keeper fault
+       is not planted yet and the hold runs 20 us, not the 100 us of the
+       retention table, so both stand in ``signoff/pending``.
    * - L4
      - A low pulse-width bias locks the pipeline or widens pulses past the
        wave spacing.
      - serious
      - The pulse generator gates A with its own delayed inverse, and VPW is
        specified from 0.6 V to VDD.
-     - Not yet built: the pulse generator and its bench rows are pending.
-       ``chain8`` covers the width after eight stages for ``afkeep_and2dr_1``.
+     - ``pulse`` in ``signoff/afkeep.toml`` at tt and ss holds the width at
+       VPW = VDD and 0.6 V within 150 to 550 ps, one pulse while A is held
+       5 ns and none after it falls, and ``pulse_launch`` the width after
+       eight stages launched at both ends of the range. The width ratio over
+       the range and a pulse never longer than A are not yet met (V1, V2).
    * - L5
      - Damaged copies can pass the hardening deck when a neighbouring tap
        closes the ring again or only a drain's Activ is moved.
@@ -89,13 +94,17 @@ row says so, and the item stands in ``signoff/pending``.
      - serious
      - The lockout removes the upper bound; the lower bound is a bench row of
        the pulse generator at a launch input.
-     - Not yet built: pending with the pulse generator.
+     - ``pulse_launch_high`` and ``pulse_launch_low`` in ``signoff/afkeep.toml``
+       hold the output of an ``afkeep_and2dr_1`` fired by the narrowest and the
+       widest pulse above 90 % of VDD at tt and ss, and ``pulse_width_low``
+       bounds the widest pulse at 550 ps. The launch cell is not built yet, so
+       the figures are taken at an ``afkeep_and2dr_1`` input.
    * - O2
      - Sizing for held inputs broke the stage condition.
      - serious
      - The lockout, as for L1, so that no sizing serves both.
-     - ``chain8`` at tt and ss in ``signoff/afkeep.toml``; fs is pending with
-       the hardening configuration.
+     - ``chain8`` and ``chain8_mixed`` at tt and ss in ``signoff/afkeep.toml``
+       and at tt, ss and fs in ``signoff/hardening.toml``.
    * - O3
      - A change of D while REQ is high fires both rails of the launch cell.
      - serious
@@ -155,8 +164,11 @@ row says so, and the item stands in ``signoff/pending``.
      - serious
      - No cell Metal2 within 0.46 um of the top and bottom edges.
      - ``test_no_cell_metal2_in_the_edge_bands`` in ``tests/test_build.py`` on
-       every cell. The routed check of a block with the kit's grid is pending
-       with the block.
+       every cell, and signoff's routed check of ``tree4``, whose grid drops
+       Via1 to Via3 stacks on the cell rails under its Metal4 straps. The
+       kit's TopMetal grid is not used on a block this small
+       (``doc/block.rst``), so the band has not yet met the kit's own via
+       stacks in a routed block.
    * - P3
      - The template declared its site but not its tracks, and ``make test``
        on a fresh clone stopped at a missing pytest.
@@ -170,8 +182,12 @@ row says so, and the item stands in ``signoff/pending``.
        kit's diode cell on the kit's site and break the block's rows or LVS.
      - serious
      - Antenna repair is switched off with the other netlist-changing steps,
-       and the block's ``check_antennas`` result is reported only.
-     - Not yet built: the block and its LVS are pending.
+       after global routing (``SKIP_ANTENNA_REPAIR``) and after detailed
+       routing (``SKIP_ANTENNA_REPAIR_POST_DRT``), and the block's
+       ``check_antennas`` result is reported only.
+     - LVS of ``tree4`` in signoff's routed check, and
+       ``afkeep.block.compare``, which finds the routed netlist equal to the
+       generated one apart from tap and fill cells (``doc/block.rst``).
    * - C1
      - An output inverter skewed towards a fast rising output lengthens its
        falling edge, and with the lockout that edge is in the pulse, so pulses
@@ -180,7 +196,9 @@ row says so, and the item stands in ``signoff/pending``.
      - The output inverter is symmetric or leans to its NMOS (it leans to its
        NMOS in ``afkeep_and2dr_1``), and the latency target stays a goal while
        the chain rows bind.
-     - ``chain8`` prints the four terms of equation 3.14 at stage 4, and the
+     - ``chain8`` prints the four terms of the stage condition (equation 3.14
+       in Section 3.4 of the dissertation *Asynchronous Wave Pipelines for
+       Energy Efficient Gigahertz VLSI*) at stage 4, and the
        row ``chain8_stage_margin`` holds their margin at or above 0 ps at tt
        and ss in ``signoff/afkeep.toml`` and at fs in
        ``signoff/hardening.toml``. ``chain8_mixed`` carries the same rows on
@@ -205,3 +223,25 @@ row says so, and the item stands in ``signoff/pending``.
        B_N. The ``hold`` bench holds every code, so X stands on its keeper in
        (0, 1) and X_N in (1, 1). ``and2_figures`` measures the capacitance of
        every input, and ``doc/cells.rst`` gives B and B_N side by side.
+   * - V4
+     - Writing the physical rail function of ``afkeep_and2dr_1`` into the
+       Liberty gives B a negative-unate arc into Y_N under the legal codes,
+       which fails signoff's liberty check, and still no arc for a late B in
+       the code (0, 1).
+     - moderate
+     - The Liberty and Verilog keep the dual-rail functions. The late
+       arrival of a gating input from the spacer is measured by a bench, and
+       ``doc/characterisation.rst`` lists, for every cell, what the Liberty
+       times and what only a bench measures.
+     - The bench ``arrival`` in ``signoff/afkeep.toml`` at tt and ss, with
+       the spread of each output in ``doc/characterisation.rst``. The
+       data-dependent delay study is pending.
+   * - V5
+     - signoff takes its leakage states from the legal codes, so the spacer
+       (every input low), where a wave pipeline idles, is neither in the
+       Liberty nor re-simulated.
+     - moderate
+     - The Liberty of every dual-rail cell carries the spacer as a leakage
+       state, compared once with a separate operating-point simulation of the
+       extracted cell within a factor of 1.35.
+     - SPACER_TEST

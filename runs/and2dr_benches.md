@@ -19,7 +19,10 @@ benches' logs in `build/signoff/afkeep/spec/` of that run.
 | `chain8_mixed_quiet` | at most 0.1 | 0.0054 | 0.0065 |
 | `seq2_quiet` | at most 0.1 | 0.0041 | 0.0047 |
 
-## Equation 3.14 at stage 4 of chain8
+## Stage condition at stage 4 of chain8
+
+The stage condition is equation 3.14 in Section 3.4 of the dissertation
+*Asynchronous Wave Pipelines for Energy Efficient Gigahertz VLSI*.
 
 | Term (ps) | tt | ss |
 |---|---|---|

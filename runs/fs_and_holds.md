@@ -36,7 +36,10 @@ The pulse widths in chain8 were 227.4 ps after stage 1 and 223.7 ps after stage 
 the true rail, and 219.7 ps and 215.3 ps on the false rail. In chain8_mixed the false
 rail was 221.5 ps wide after stage 1 and 206.5 ps after stage 8.
 
-## Equation 3.14 at stage 4 of chain8, fs
+## Stage condition at stage 4 of chain8, fs
+
+The stage condition is equation 3.14 in Section 3.4 of the dissertation
+*Asynchronous Wave Pipelines for Energy Efficient Gigahertz VLSI*.
 
 | Term (ps) | fs |
 |---|---|

@@ -46,7 +46,10 @@ In chain8_mixed the pulses leave the shaping stages wider than the cell's reset
 loop at tt and fs, and narrow by 4.7 ps per stage at tt (309 ps after stage 1, 276 ps
 after stage 8), so the width ratio misses its row there.
 
-## Equation 3.14 at stage 4 of chain8
+## Stage condition at stage 4 of chain8
+
+The stage condition is equation 3.14 in Section 3.4 of the dissertation
+*Asynchronous Wave Pipelines for Energy Efficient Gigahertz VLSI*.
 
 | Term (ps) | tt | ss | fs |
 |---|---|---|---|

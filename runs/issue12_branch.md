@@ -40,7 +40,10 @@ to their limits: `chain8_width_y` at ss, `chain8_mixed_width_yn` at fs and
 In chain8_mixed the pulse after stage 1 was 295.9 ps wide and the one after stage 8
 274.5 ps at tt (465.1 and 442.9 ps at ss, 257.2 and 232.3 ps at fs).
 
-## Equation 3.14 at stage 4 of chain8
+## Stage condition at stage 4 of chain8
+
+The stage condition is equation 3.14 in Section 3.4 of the dissertation
+*Asynchronous Wave Pipelines for Energy Efficient Gigahertz VLSI*.
 
 | Term (ps) | tt | ss | fs |
 |---|---|---|---|

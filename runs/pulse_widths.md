@@ -3,13 +3,13 @@
 These widths are for `afkeep_pulse_1` as described in `afkeep/cells/pulse.py`
 (15 sites, 39.3 um2), after extraction. Each generator drives A and B of an
 `afkeep_and2dr_1` as in `benches/pulse.sp`, and the width is taken at VDD/2 by
-`afkeep.studies.pulsefigures`. They come from these runs on the working tree, on
-2026-12-23:
+`afkeep.studies.pulsefigures`. They come from these runs on
+the working tree that became commit c6859d7, on 2026-12-23:
 
     .venv/bin/python -m afkeep.build --out build
     signoff extract signoff/afkeep.toml afkeep_pulse_1
-    signoff sim signoff/afkeep.toml pulse --corner tt --at vpw_low=0.6,0.7,0.8,0.9,1.0,1.1,1.2 --out /tmp/pulse/sweeptt
-    signoff sim signoff/afkeep.toml pulse --corner ss --at vpw_low=0.5,0.6,0.7,0.8,0.9,1.0,1.08 --out /tmp/pulse/sweepss
+    signoff sim signoff/afkeep.toml pulse --corner tt --at vpw_low=0.6,0.7,0.8,0.9,1.0,1.1,1.2 --out build/pulse/sweeptt
+    signoff sim signoff/afkeep.toml pulse --corner ss --at vpw_low=0.5,0.6,0.7,0.8,0.9,1.0,1.08 --out build/pulse/sweepss
 
 The bench's `vpw_low` sets the bias of one generator, and `width_low_ps` is its
 width. The ss column has one point below the specified range (0.5 V).
@@ -40,8 +40,8 @@ of overdrive. At ss and 0.6 V the width is 538.6 ps against the limit of 550 ps 
 `benches/pulse_launch.sp` launches two eight-stage chains of `afkeep_and2dr_1`,
 one with VPW at VDD and one at 0.6 V, with waves 1.0 ns apart:
 
-    signoff sim signoff/afkeep.toml pulse_launch --corner tt --out /tmp/pulse/simtt
-    signoff sim signoff/afkeep.toml pulse_launch --corner ss --out /tmp/pulse/simss2
+    signoff sim signoff/afkeep.toml pulse_launch --corner tt --out build/pulse/simtt
+    signoff sim signoff/afkeep.toml pulse_launch --corner ss --out build/pulse/simss2
 
 | Figure | tt, VPW = VDD | tt, 0.6 V | ss, VPW = VDD | ss, 0.6 V |
 |---|---|---|---|---|

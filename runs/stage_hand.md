@@ -1,7 +1,9 @@
 # Hand value of the pulldown of X at stage 4 of chain8
 
-The pulldown of X is the term of equation 3.14 that chain8 times from the 50 %
-crossing of stage 4's inputs (y3, on both A and B) to the 50 % crossing of X. The
+The pulldown of X is the term of the stage condition (equation 3.14 in Section 3.4
+of the dissertation *Asynchronous Wave Pipelines for Energy Efficient Gigahertz
+VLSI*) that chain8 times from the 50 % crossing of stage 4's inputs (y3, on both A
+and B) to the 50 % crossing of X. The
 bench `stage_hand` works the same term out from the extracted afkeep_and2dr_1
 without a transient:
 
