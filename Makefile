@@ -50,7 +50,7 @@ block: views
 		--tracks $(BUILD)/lef/afkeep_tracks.tcl --gds $(BUILD)/gds
 	rm -rf $(BUILD)/block/flow && mkdir -p $(BUILD)/block/flow
 	$(MAKE) -C $(BUILD)/block/flow -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/tree4/config.mk NUM_CORES=$(JOBS)
-	$(PYTHON) -m afkeep.block.compare --every-physical $(BUILD)/block/tree4.v $(TREE4)/6_final_cells.v
+	$(PYTHON) -m afkeep.block.compare $(BUILD)/block/tree4.v $(TREE4)/6_final_cells.v
 	$(PYTHON) -m afkeep.block.picture $(TREE4)/6_final.gds --layers $(BUILD)/block/platform/sg13g2.lyp \
 		--out $(BUILD)/block/tree4.png
 

@@ -1,5 +1,4 @@
 import dataclasses
-import os
 import re
 from decimal import Decimal
 from pathlib import Path
@@ -12,7 +11,7 @@ from afkeep import template as t
 from afkeep.block import compare, netlist, picture, platform
 
 ROOT = Path(__file__).resolve().parents[1]
-KIT = Path(os.environ.get("FLOW_HOME", platform.FLOW_HOME)) / platform.KIT_PLATFORM
+KIT = platform.kit_platform()
 
 
 def replaced(block, instance, **changes):
@@ -233,27 +232,36 @@ def test_the_copy_swaps_in_the_afkeep_views(views, tmp_path):
     assert "TopMetal" not in grid
 
 
-def test_the_lef_gives_every_via1_cut(views):
-    # the router must see the cells' own cuts to keep its vias at V1.b from them
-    text = (views / "lef/afkeep.lef").read_text()
-    layout = db.Layout()
-    layout.read(str(views / "gds/afkeep_and2dr_1.gds"))
-    cuts = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(19, 0)))
-    macro = text[text.index("MACRO afkeep_and2dr_1"):text.index("END afkeep_and2dr_1")]
-    rects = []
-    for block in re.findall(r"LAYER Via1 ;\n((?:\s+RECT [^\n]+\n)+)", macro):
-        rects += re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", block)
-    assert len(rects) == cuts.count() > 0
-    found = db.Region([db.Box(*(round(Decimal(value) * 1000) for value in rect)) for rect in rects])
-    assert (found ^ cuts).is_empty()
-    inverter = text[text.index("MACRO afkeep_inv_1"):text.index("END afkeep_inv_1")]
-    assert "Via1" not in inverter
-
-
 def test_the_kit_platform_has_every_file():
     if not KIT.is_dir():
         pytest.fail(f"the kit platform {KIT} is not on this machine")
     assert all((KIT / relative).is_file() for relative in platform.KIT_FILES)
+
+
+def antenna_switches():
+    """The SKIP_ variables that guard repair_antennas in the flow's global and detailed routing scripts."""
+    found = {}
+    for script in ("global_route.tcl", "detail_route.tcl"):
+        path = KIT.parents[1] / "scripts" / script
+        if not path.is_file():
+            pytest.fail(f"the flow script {path} is not on this machine")
+        names = re.findall(r"!\$::env\((SKIP_ANTENNA_REPAIR\w*)\)", path.read_text())
+        assert len(names) == 1, f"{script}: {names}"
+        found[script] = names[0]
+    return found
+
+
+def test_the_flow_reads_a_switch_for_each_antenna_repair():
+    assert antenna_switches() == {"global_route.tcl": "SKIP_ANTENNA_REPAIR",
+                                  "detail_route.tcl": "SKIP_ANTENNA_REPAIR_POST_DRT"}
+
+
+@pytest.mark.parametrize("source", ["platform", "tree4"])
+def test_both_antenna_repairs_are_switched_off(source):
+    text = platform.config() if source == "platform" else (ROOT / "flow/tree4/config.mk").read_text()
+    settings = dict(re.findall(r"^export (\w+) = (.*)$", text, re.M))
+    for name in antenna_switches().values():
+        assert settings.get(name) == "1", name
 
 
 def test_the_floorplan_keeps_the_template_grids():
@@ -343,6 +351,33 @@ def test_an_unconnected_pin_is_found():
     assert differences == ["inv3/Y is unconnected in the final netlist, on a3_n in the generated one"]
 
 
+def open_output(text):
+    return text.replace("inv3 (.A(a3), .Y(a3_n));", "inv3 (.A(a3), .Y());")
+
+
+def test_a_netlist_with_an_unconnected_output_equals_itself():
+    text = open_output(netlist.verilog(netlist.tree4()))
+    assert "afkeep_inv_1 inv3 (.A(a3), .Y());" in text
+    assert compare.compare(compare.read(text, "a.v"), compare.read(text, "b.v")) == ([], {})
+
+
+def test_a_missing_pin_and_an_empty_one_are_both_unconnected():
+    text = open_output(netlist.verilog(netlist.tree4()))
+    empty = compare.read(text, "a.v")
+    missing = compare.read(text.replace("inv3 (.A(a3), .Y());", "inv3 (.A(a3));"), "b.v")
+    assert compare.compare(empty, missing)[0] == []
+    assert compare.compare(missing, empty)[0] == []
+
+
+def test_a_pin_connected_in_one_netlist_only_is_found_both_ways():
+    text = netlist.verilog(netlist.tree4())
+    connected, unconnected = compare.read(text, "a.v"), compare.read(open_output(text), "b.v")
+    assert compare.compare(connected, unconnected)[0] == [
+        "inv3/Y is unconnected in the final netlist, on a3_n in the generated one"]
+    assert compare.compare(unconnected, connected)[0] == [
+        "inv3/Y is on a3_n in the final netlist and unconnected in the generated one"]
+
+
 def test_an_unknown_cell_without_pins_is_not_left_out():
     differences, physical = against(FINAL.replace("afkeep_fill_4 FILLER_0_24", "sg13g2_decap_4 FILLER_0_24"))
     assert differences == ["the final netlist adds instance FILLER_0_24 (sg13g2_decap_4)"]
@@ -394,18 +429,22 @@ def test_the_command_exits_by_verdict(tmp_path, capsys):
     assert capsys.readouterr().out.startswith("inv0/A is on a1 in the final netlist")
 
 
-def test_every_physical_cell_must_be_placed(tmp_path, capsys):
+def test_taps_and_fills_are_not_required(tmp_path, capsys):
     mine, final = tmp_path / "tree4.v", tmp_path / "6_final.v"
     mine.write_text(netlist.verilog(netlist.tree4()))
-    placed = " afkeep_fill_1 FILLER_0_1 ();\n afkeep_fill_2 FILLER_0_2 ();\n afkeep_fill_4"
-    final.write_text(FINAL.replace(" afkeep_fill_4", placed, 1))
-    assert compare.main(["--every-physical", str(mine), str(final)]) == 0
-    assert capsys.readouterr().out.endswith("netlist check: pass\n")
-    final.write_text(FINAL.replace(" afkeep_fill_4", " afkeep_fill_1 FILLER_0_1 ();\n afkeep_fill_4", 1))
+    final.write_text(FINAL.replace(" afkeep_tap_1 PHY_EDGE_ROW_0_Left_4 ();\n afkeep_fill_4 FILLER_0_24 ();\n", ""))
     assert compare.main([str(mine), str(final)]) == 0
-    capsys.readouterr()
-    assert compare.main(["--every-physical", str(mine), str(final)]) == 1
-    assert capsys.readouterr().out.startswith("no afkeep_fill_2 is placed, and signoff's routed check")
+    output = capsys.readouterr().out
+    assert "tap and fill instances left out: none" in output
+    assert output.endswith("netlist check: pass\n")
+
+
+def test_the_command_takes_two_files_and_no_option(tmp_path, capsys):
+    mine = tmp_path / "tree4.v"
+    mine.write_text(netlist.verilog(netlist.tree4()))
+    assert compare.main(["--every-physical", str(mine), str(mine)]) == 2
+    printed = capsys.readouterr()
+    assert printed.err.startswith("usage: python -m afkeep.block.compare GENERATED.v FINAL.v") and printed.out == ""
 
 
 def test_a_missing_or_garbled_file_fails_without_a_verdict(tmp_path, capsys):

@@ -13,11 +13,12 @@ def arc(related, rise, fall, energy=(0.002, 0.004)):
             f'{values("fall_power", energy[1])} }}')
 
 
-def library(first, second, cell="sg13g2_and2_1"):
+def library(first, second, cell="sg13g2_and2_1", inputs=(("A", 0.002), ("B", 0.003)), output=True):
+    pins = [f'pin ({name}) {{ direction : "input"; capacitance : {value}; }}' for name, value in inputs]
+    if output:
+        pins.insert(0, f'pin (X) {{ direction : "output"; {first} {second} }}')
     return (f'library (x) {{ cell ({cell}) {{ area : 9.07; cell_leakage_power : 0.1; '
-            f'pin (X) {{ direction : "output"; {first} {second} }} '
-            f'pin (A) {{ direction : "input"; capacitance : 0.002; }} '
-            f'pin (B) {{ direction : "input"; capacitance : 0.003; }} }} }}')
+            f'{" ".join(pins)} }} }}')
 
 
 def test_slowest_arc_whichever_comes_first():
@@ -26,6 +27,12 @@ def test_slowest_arc_whichever_comes_first():
     assert one == two
     assert (one["rise_0.004"], one["fall_0.004"], one["rise_0.025"]) == (0.2, 0.3, 0.4)
     assert one["capacitance"] == 0.003
+
+
+@pytest.mark.parametrize("inputs", [(("A", 0.002), ("B", 0.0035)), (("A", 0.0035), ("B", 0.002))])
+def test_largest_input_capacitance_either_way_round(inputs):
+    found = kitcompare.figures(library(arc("A", 0.1, 0.1), "", inputs=inputs), "sg13g2_and2_1", "x.lib")
+    assert found["capacitance"] == 0.0035
 
 
 def test_costliest_energy_either_way_round():
@@ -47,3 +54,30 @@ def test_missing_file_fails_and_writes_nothing(tmp_path, capsys):
     assert kitcompare.main(["--ours", str(tmp_path / "none_{corner}.lib"), "--out", str(out)]) == 1
     assert "none_tt.lib" in capsys.readouterr().err
     assert not out.exists()
+
+
+def timing_only(related):
+    return arc(related, 0.1, 0.1).split(" internal_power ")[0]
+
+
+def power_only(related):
+    return "internal_power " + arc(related, 0.1, 0.1).split(" internal_power ")[1]
+
+
+@pytest.mark.parametrize("first, second", [(power_only("A"), power_only("B")), (timing_only("A"), timing_only("B"))])
+def test_cell_without_timing_or_internal_power_fails(first, second):
+    with pytest.raises(kitcompare.CompareError, match="x.lib: sg13g2_and2_1 has no timing or no internal power"):
+        kitcompare.figures(library(first, second), "sg13g2_and2_1", "x.lib")
+
+
+@pytest.mark.parametrize("inputs, output", [((), True), ((("A", 0.002),), False), ((), False)])
+def test_cell_without_an_input_or_output_pin_fails(inputs, output):
+    text = library(arc("A", 0.1, 0.1), "", inputs=inputs, output=output)
+    with pytest.raises(kitcompare.CompareError, match="x.lib: sg13g2_and2_1 has no input or no output pin"):
+        kitcompare.figures(text, "sg13g2_and2_1", "x.lib")
+
+
+def test_input_without_capacitance_fails():
+    text = library(arc("A", 0.1, 0.1), "").replace("capacitance : 0.003;", "")
+    with pytest.raises(kitcompare.CompareError, match="x.lib: no capacitance"):
+        kitcompare.figures(text, "sg13g2_and2_1", "x.lib")

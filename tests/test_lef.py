@@ -4,7 +4,6 @@ import klayout.db as db
 import pytest
 
 from afkeep import build, cells
-from afkeep import circuit as circuits
 from afkeep.layout.canvas import Canvas
 from afkeep.views import lef
 
@@ -222,61 +221,81 @@ def test_area_rounds_half_up_to_four_decimals():
         "0.2418", "1.2345", "1.2346", "0.0001", "0"]
 
 
-# built cells
+# antenna figures
 
-@pytest.fixture(scope="module")
-def built(library):
-    """Views of the named cell, taken from the library built once for the session."""
-    return lambda name: library
-
-
-def gate_area(name, pin):
-    circuit = circuits.parse(name, cells.CELLS[name].description)
-    return sum(device.width for device in circuit.devices if device.gate == pin) * circuits.LENGTH
-
-
-@pytest.mark.parametrize("cell,pin", [("afkeep_inv_1", "A"), ("afkeep_and2dr_1", "A"), ("afkeep_and2dr_1", "A_N"),
-                                      ("afkeep_and2dr_1", "B"), ("afkeep_and2dr_1", "B_N")])
-def test_gate_area_is_the_devices_on_the_pin(built, cell, pin):
-    _, antennas = sections(built(cell)["lef/afkeep.lef"], cell)
-    assert figure(antennas, pin, "ANTENNAGATEAREA") == pytest.approx(gate_area(cell, pin), abs=1e-4)
-    assert antennas[pin][0] == "ANTENNAMODEL OXIDE1"
-
-
-def test_inverter_output_diffusion_is_part_of_the_activ(built):
-    files = built("afkeep_inv_1")
-    _, antennas = sections(files["lef/afkeep.lef"], "afkeep_inv_1")
-    total = files["gds/afkeep_inv_1.gds"].region("Activ").area() * 1e-6
-    assert 0 < figure(antennas, "Y", "ANTENNADIFFAREA") < total
-
-
-@pytest.mark.parametrize("cell", ["afkeep_inv_1", "afkeep_and2dr_1"])
-def test_each_direction_gets_its_own_figure(built, cell):
-    files = built(cell)
-    _, antennas = sections(files["lef/afkeep.lef"], cell)
-    for pin, found in files[f"gds/{cell}.gds"].pins.items():
-        keys = [line.split()[0] for line in antennas.get(pin, [])]
-        if found["use"] != "SIGNAL":
-            assert keys == []
-        elif found["direction"] == "INPUT":
-            assert keys == ["ANTENNAMODEL", "ANTENNAGATEAREA"], pin
+def inverter(second_gate=None):
+    """An input A on one gate, an output Y on the drain beside it and VSS on the source; second_gate puts a
+    narrower gate on A or on Y."""
+    canvas = canvas_with(("Activ", (0.4, 0.3, 2.4, 0.8)), ("GatPoly", (1.135, 0.2, 1.265, 1.6)),
+                         ("Cont", (1.8, 0.47, 1.96, 0.63)), ("Cont", (0.6, 0.47, 0.76, 0.63)),
+                         ("Metal1", (0.55, 0.0, 0.81, 0.68)))
+    canvas.poly_contact(1.2, 1.6)
+    canvas.pin("A", "Metal1", 1.0, 1.5, 1.4, 2.2)
+    canvas.pin("Y", "Metal1", 1.75, 0.42, 2.01, 1.3, direction="OUTPUT")
+    canvas.pin("VSS", "Metal1", 0.0, 0.0, 4.0, 0.16, use="GROUND", direction="INOUT")
+    if second_gate:
+        canvas.box("Activ", 2.8, 0.3, 3.6, 0.6)
+        canvas.box("GatPoly", 3.135, 0.2, 3.265, 2.6)
+        canvas.poly_contact(3.2, 2.6)
+        if second_gate == "A":
+            canvas.box("Metal1", 1.0, 2.5, 3.4, 2.7)
+            canvas.box("Metal1", 1.0, 2.0, 1.4, 2.7)
         else:
-            assert keys == ["ANTENNADIFFAREA"], pin
+            canvas.box("Metal1", 1.75, 2.5, 3.4, 2.7)
+            canvas.box("Metal1", 1.75, 1.0, 2.01, 2.7)
+    return canvas
 
 
-@pytest.mark.parametrize("cell", ["afkeep_inv_1", "afkeep_and2dr_1"])
-def test_rectangles_rebuild_the_metal_and_no_cut_joins_two_sections(built, cell):
-    files = built(cell)
-    canvas = files[f"gds/{cell}.gds"]
-    rects, _ = sections(files["lef/afkeep.lef"], cell)
-    for layer in lef.METALS:
+def test_gate_area_is_every_gate_on_the_pin():
+    _, antennas = sections(lef.macro(inverter(), "CORE", ["A", "Y", "VSS"]), "lef_case")
+    assert figure(antennas, "A", "ANTENNAGATEAREA") == pytest.approx(0.065)
+    _, antennas = sections(lef.macro(inverter("A"), "CORE", ["A", "Y", "VSS"]), "lef_case")
+    assert figure(antennas, "A", "ANTENNAGATEAREA") == pytest.approx(0.065 + 0.039)
+
+
+def test_diffusion_area_is_the_contacted_side_of_the_gate():
+    _, antennas = sections(lef.macro(inverter(), "CORE", ["A", "Y", "VSS"]), "lef_case")
+    assert figure(antennas, "Y", "ANTENNADIFFAREA") == pytest.approx(1.135 * 0.5)
+
+
+@pytest.mark.parametrize("second_gate", [None, "Y"])
+def test_each_direction_gets_its_own_figure(second_gate):
+    _, antennas = sections(lef.macro(inverter(second_gate), "CORE", ["A", "Y", "VSS"]), "lef_case")
+    keys = {pin: [line.split()[0] for line in lines] for pin, lines in antennas.items()}
+    assert keys == {"A": ["ANTENNAMODEL", "ANTENNAGATEAREA"], "Y": ["ANTENNADIFFAREA"]}
+
+
+# rectangles against the drawn metal
+
+def with_obstruction_cut():
+    """strapped with a Via1 between two pieces of metal that belong to no pin."""
+    canvas = strapped()
+    canvas.box("Via1", 1.555, 2.405, 1.745, 2.595)
+    return canvas
+
+
+def test_rectangles_rebuild_the_metal_and_no_cut_joins_two_sections():
+    canvas = with_obstruction_cut()
+    rects, _ = sections(lef.macro(canvas, "CORE", ["A"]), "lef_case")
+    for layer in (*lef.METALS, "Via1"):
         mine = {section: merged(boxes) for (section, box_layer), boxes in rects.items() if box_layer == layer}
         assert same(merged([box for section in mine for box in rects[(section, layer)]]), canvas.region(layer))
         for section, region in mine.items():
             for box in rects[(section, layer)]:
                 for side in range(4):
-                    assert not (db.Region(grown(box, side)) - region).is_empty(), f"{section} {box}"
+                    assert not (db.Region(grown(box, side)) - region).is_empty(), f"{section} {layer} {box}"
     for cut in canvas.region("Via1").each():
         owners = {section for (section, layer), boxes in rects.items()
                   if not merged(boxes).overlapping(db.Region(cut)).is_empty()}
         assert len(owners) == 1, f"Via1 {cut} joins {owners}"
+
+
+def test_every_via1_cut_is_given_in_its_pin_or_the_obstruction():
+    rects, _ = sections(lef.macro(with_obstruction_cut(), "CORE", ["A"]), "lef_case")
+    assert same(merged(rects[("A", "Via1")]), db.Region([db.Box(455, 1700, 645, 1890), db.Box(2655, 1700, 2845, 1890)]))
+    assert same(merged(rects[("OBS", "Via1")]), db.Region(db.Box(1555, 2405, 1745, 2595)))
+
+
+def test_a_cell_without_via1_gives_none():
+    text = lef.macro(inverter(), "CORE", ["A", "Y", "VSS"])
+    assert "Via1" not in text

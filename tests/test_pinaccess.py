@@ -1,4 +1,3 @@
-import os
 import re
 from pathlib import Path
 
@@ -7,7 +6,7 @@ import pytest
 from afkeep.studies import pinaccess
 
 ROOT = Path(__file__).resolve().parents[1]
-TECH_LEF = Path(os.environ.get("FLOW_HOME", pinaccess.FLOW_HOME)) / pinaccess.TECH_LEF
+TECH_LEF = pinaccess.kit_tech_lef()
 
 LEF = """MACRO cell
   SIZE 2.4 BY 5.46 ;

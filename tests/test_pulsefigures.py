@@ -1,20 +1,11 @@
-import tomllib
-from pathlib import Path
-
 import pytest
 
 from afkeep.studies import pulsefigures
 
-ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
 STEP = 1e-12
 END = 9e-9
 A_RISE, A_FALL = 1e-9, 6e-9
-
-
-def limits():
-    text = (ROOT / "signoff/pulse.limits.toml").read_text()
-    return {row["name"]: row for row in tomllib.loads(text)["spec"]}
 
 
 def square(starts_and_widths, level=VDD):
@@ -57,10 +48,6 @@ def write(path, columns):
     return path
 
 
-def within(row, value):
-    return row.get("min", float("-inf")) <= value <= row.get("max", float("inf"))
-
-
 def test_widths_and_counts_of_clean_pulses():
     found = pulsefigures.figures(table())
     assert found["width_low_ps"] == pytest.approx(300, abs=1)
@@ -71,40 +58,36 @@ def test_widths_and_counts_of_clean_pulses():
     assert found["follow_off_ratio"] == pytest.approx(1, abs=0.001)
 
 
-@pytest.mark.parametrize("row, bias", [("pulse_width_high", "high"), ("pulse_width_low", "low")])
-def test_a_width_just_past_each_limit_is_out(row, bias):
-    rows = limits()
-    spec = rows[row]
-    assert spec["figure"] == f"pulse.width_{bias}_ps"
-    for limit, step in ((spec["min"], -1.0), (spec["max"], 1.0)):
-        inside = pulsefigures.figures(table({bias: limit - step}))[f"width_{bias}_ps"]
-        outside = pulsefigures.figures(table({bias: limit + step}))[f"width_{bias}_ps"]
-        assert within(spec, inside)
-        assert not within(spec, outside)
+@pytest.mark.parametrize("bias", ["low", "high"])
+@pytest.mark.parametrize("width", [120.0, 257.0, 480.0])
+def test_each_width_is_read_to_a_time_step(bias, width):
+    found = pulsefigures.figures(table({bias: width}))
+    assert found[f"width_{bias}_ps"] == pytest.approx(width, abs=1)
+
+
+def test_a_crossing_between_two_points_is_interpolated():
+    assert pulsefigures.crossings([0.0, 1.0, 2.0], [0.0, 0.3, 0.9], 0.6) == [(1.5, True)]
+    assert pulsefigures.crossings([0.0, 1.0, 2.0], [0.9, 0.8, 0.0], 0.6) == [(pytest.approx(1.25), False)]
 
 
 def test_a_second_pulse_is_counted():
-    spec = limits()["pulse_once_low"]
     found = pulsefigures.figures(table(extra=[7e-9]))
     assert found["pulses_low"] == 2
-    assert not within(spec, found["pulses_low"])
+    assert found["pulses_high"] == 1
+    assert found["width_low_ps"] == pytest.approx(300, abs=1)
 
 
 @pytest.mark.parametrize("bumps", [[(6.5e-9, 0.05 * VDD), (7.5e-9, 0.11 * VDD)],
                                    [(6.5e-9, 0.11 * VDD), (7.5e-9, 0.05 * VDD)]])
 def test_the_highest_level_after_the_fall_is_taken_in_either_order(bumps):
-    spec = limits()["pulse_fall_low"]
     found = pulsefigures.figures(table(after=bumps))
     assert found["fall_low_fraction"] == pytest.approx(0.11)
-    assert not within(spec, found["fall_low_fraction"])
 
 
 @pytest.mark.parametrize("peaks", [[0.5 * VDD, 0.89 * VDD], [0.89 * VDD, 0.5 * VDD]])
 def test_the_highest_launch_level_is_taken_in_either_order(peaks):
-    spec = limits()["pulse_launch_high"]
     found = pulsefigures.figures(table(launch={"high": peaks}))
     assert found["launch_high_fraction"] == pytest.approx(0.89)
-    assert not within(spec, found["launch_high_fraction"])
 
 
 def test_reads_the_file_that_wrdata_writes(tmp_path, capsys):

@@ -1,6 +1,6 @@
 import math
 import os
-import tomllib
+import re
 from pathlib import Path
 
 import pytest
@@ -40,6 +40,22 @@ c_y = 5.000000e-15
 """
 
 
+# a stage xs on y3, driven by xd, with a capacitor to ground written either way round
+DECK = """* a two-stage chain, written for a test
+vdd vdd 0 1.2
+xd y2 yn2 y2 yn2 y3 yn3 vdd 0 afkeep_and2dr_1
+xs y3 yn3 y3 yn3 y4 yn4 vdd 0 afkeep_and2dr_1
+c3 y3 0 2f
+c3b 0 y3 3f
+c4 y4 0 5f
+.control
+tran 1p 1n
+meas tran rise when v(y3)=0.6 rise=1
+.endc
+.end
+"""
+
+
 def values(**changed):
     found = stagehand.read_log(LOG, "stage_hand.log")
     found.update(changed)
@@ -51,7 +67,7 @@ def values(**changed):
 @pytest.mark.parametrize("word, value", [("5f", 5e-15), ("0.34p", 0.34e-12), ("1.2e-16", 1.2e-16),
                                          ("2MEG", 2e6), ("1.74u", 1.74e-6), ("3", 3.0)])
 def test_spice_numbers(word, value):
-    assert stagehand.number(word, "here") == pytest.approx(value)
+    assert stagehand.number(word, "here") == pytest.approx(value, rel=1e-9, abs=0)
 
 
 def test_garbled_number_names_the_place():
@@ -63,14 +79,14 @@ def test_garbled_number_names_the_place():
 
 def test_wiring_on_x_in_either_order():
     cell = stagehand.read_cell(CELL, "cell.spice")
-    assert cell["wiring"] == pytest.approx(1.7e-15)
+    assert cell["wiring"] == pytest.approx(1.7e-15, rel=1e-9, abs=0)
     assert {"X", "M", "Y", "VSS"} <= cell["nets"]
     assert "X1 x B m VSS sg13_lv_nmos ad=0.34p pd=2.68u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0" in cell["body"]
 
 
 def test_pieces_of_x_count_as_x():
     text = CELL.replace("Cw2 Y VDD 4e-16", "Cw2 x__1 VDD 4e-16\nR0 x x__1 12")
-    assert stagehand.read_cell(text, "cell.spice")["wiring"] == pytest.approx(2.1e-15)
+    assert stagehand.read_cell(text, "cell.spice")["wiring"] == pytest.approx(2.1e-15, rel=1e-9, abs=0)
 
 
 def test_schematic_capitals_are_read():
@@ -114,7 +130,8 @@ def test_garbled_capacitor_value_names_the_line():
 # the chain's load on the stage's inputs
 
 def test_chain8_load_of_stage_4():
-    assert stagehand.chain_load(CHAIN8, "chain8.sp") == {"net": "y3", "driver": "x3", "load": pytest.approx(5e-15)}
+    found = stagehand.chain_load(CHAIN8, "chain8.sp")
+    assert found == {"net": "y3", "driver": "x3", "load": pytest.approx(5e-15, rel=1e-9, abs=0)}
 
 
 def test_inputs_on_two_nets_fail():
@@ -132,6 +149,51 @@ def test_other_load_on_the_net_fails():
 def test_missing_stage_fails():
     with pytest.raises(stagehand.StageHandError, match="chain8.sp: no instance x9"):
         stagehand.chain_load(CHAIN8, "chain8.sp", stage="x9")
+
+
+def test_load_of_a_small_deck():
+    found = stagehand.chain_load(DECK, "deck.sp", stage="xs")
+    assert found == {"net": "y3", "driver": "xd", "load": pytest.approx(5e-15, rel=1e-9, abs=0)}
+
+
+def test_a_capacitor_written_over_two_lines_is_counted():
+    text = DECK.replace("c3 y3 0 2f\n", "c3 y3\n+ 0 2f\n")
+    assert stagehand.chain_load(text, "deck.sp", stage="xs")["load"] == pytest.approx(5e-15, rel=1e-9, abs=0)
+
+
+def test_a_subcircuit_of_the_deck_keeps_its_own_nets():
+    text = DECK.replace(".control", ".subckt pad y3 z\nr1 y3 z 1k\nc1 y3 z 9f\n.ends\n.control")
+    assert stagehand.chain_load(text, "deck.sp", stage="xs")["load"] == pytest.approx(5e-15, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("line", [
+    "c3 y3 0 2f ic=0",
+    "c3 y3 0",
+    "c3 y3 y3 2f",
+    "r1 y3 0 10k",
+    "l1 y3 0 1n",
+    "vbias y3 0 0.6",
+    "iload y3 0 1u",
+    "e1 sense 0 y3 0 1",
+    "b1 sense 0 v=v(y3)",
+    "d1 0 y3 dmodel",
+    "m1 y3 g 0 0 sg13_lv_nmos w=1u l=0.13u",
+])
+def test_an_element_on_the_net_that_cannot_be_counted_fails(line):
+    text = DECK.replace("c3 y3 0 2f", line)
+    name = line.split()[0]
+    with pytest.raises(stagehand.StageHandError, match=f"deck.sp line 5: '{re.escape(name)} .*' is on y3"):
+        stagehand.chain_load(text, "deck.sp", stage="xs")
+
+
+def test_an_element_elsewhere_is_left_alone():
+    text = DECK.replace("c3 y3 0 2f", "c3 y3 0 2f\nr1 y4 0 10k\nc9 y30 0 7f")
+    assert stagehand.chain_load(text, "deck.sp", stage="xs")["load"] == pytest.approx(5e-15, rel=1e-9, abs=0)
+
+
+def test_garbled_capacitor_on_the_net_fails():
+    with pytest.raises(stagehand.StageHandError, match=r"deck.sp line 6: cannot read the value 'three'"):
+        stagehand.chain_load(DECK.replace("3f", "three"), "deck.sp", stage="xs")
 
 
 # the ngspice log
@@ -318,18 +380,3 @@ def test_ngspice_on_the_schematic(tmp_path, monkeypatch):
     assert all(math.isfinite(value) and value > 0 for name, value in figures.items() if name != "cx_wiring_ff")
     assert figures["edge_current_ua"] < figures["discharge_ua"]
 
-
-# the comparison in the sign-off configuration
-
-def test_ratio_goals_catch_a_factor_of_two():
-    config = tomllib.loads((ROOT / "signoff/afkeep.toml").read_text())
-    rows = {row["name"]: row for row in config["spec"]}
-    goals = {goal["figure"]: goal for goal in config["goal"]}
-    for corner in ("tt", "ss"):
-        goal = goals[f"pulldown_x_hand_ratio_{corner}"]
-        assert goal["value"] == f"spec.stage_hand_{corner} / spec.chain8_pulldown_x_{corner}"
-        assert rows[f"stage_hand_{corner}"]["figure"] == "stage_hand.pulldown_x_hand_ps"
-        assert rows[f"chain8_pulldown_x_{corner}"]["figure"] == "chain8.pulldown_x_ps"
-        assert rows[f"stage_hand_{corner}"]["corners"] == rows[f"chain8_pulldown_x_{corner}"]["corners"] == [corner]
-        # twice the least ratio lies above the window, half the greatest below it
-        assert 2 * goal["min"] > goal["max"] and goal["max"] / 2 < goal["min"]

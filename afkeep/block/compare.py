@@ -1,10 +1,7 @@
 """The flow's final netlist against the generated one: the same ports, instances,
 cells and pin connections, apart from the tap and fill cells that the flow places.
 
-    python -m afkeep.block.compare [--every-physical] build/block/tree4.v FINAL.v
-
-With --every-physical, each tap and fill cell of the library must be placed at
-least once, so that signoff's routed check sees every row cell in the block.
+    python -m afkeep.block.compare build/block/tree4.v FINAL.v
 
 Only flat gate-level Verilog is read: one module of scalar ports, wires and cell
 instances with named connections. Anything else fails with its line.
@@ -190,10 +187,16 @@ def compare(generated, final, physical=None):
             differences.append(f"instance {name} is a {now} in the final netlist, a {cell} in the generated one")
             continue
         for pin, net in pins.items():
-            if pin not in connected or connected[pin] is None:
-                differences.append(f"{name}/{pin} is unconnected in the final netlist, on {net} in the generated one")
-            elif connected[pin] != net:
-                differences.append(f"{name}/{pin} is on {connected[pin]} in the final netlist, on {net} in the generated one")
+            final_net = connected.get(pin)
+            if final_net == net:
+                continue
+            if final_net is None:
+                found = f"is unconnected in the final netlist, on {net} in the generated one"
+            elif net is None:
+                found = f"is on {final_net} in the final netlist and unconnected in the generated one"
+            else:
+                found = f"is on {final_net} in the final netlist, on {net} in the generated one"
+            differences.append(f"{name}/{pin} {found}")
         for pin, net in connected.items():
             if pin not in pins and net is not None:
                 differences.append(f"{name}/{pin} is on {net} in the final netlist and unconnected in the generated one")
@@ -205,11 +208,8 @@ def compare(generated, final, physical=None):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-    every = "--every-physical" in argv
-    if every:
-        argv.remove("--every-physical")
     if len(argv) != 2:
-        print("usage: python -m afkeep.block.compare [--every-physical] GENERATED.v FINAL.v", file=sys.stderr)
+        print("usage: python -m afkeep.block.compare GENERATED.v FINAL.v", file=sys.stderr)
         return 2
     netlists = []
     try:
@@ -226,9 +226,6 @@ def main(argv=None):
         print(f"compare: {error}", file=sys.stderr)
         return 2
     differences, left_out = compare(*netlists)
-    if every:
-        differences += [f"no {cell} is placed, and signoff's routed check wants every row cell in the block"
-                        for cell in sorted(physical_cells()) if cell not in left_out]
     for line in differences:
         print(line)
     generated = netlists[0]

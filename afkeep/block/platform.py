@@ -23,7 +23,6 @@ from .. import template as t
 from ..build import LEF_CLASS
 from ..views.lef import number
 
-FLOW_HOME = "/opt/orfs/flow"
 KIT_PLATFORM = "platforms/ihp-sg13g2"
 
 # copied unchanged from the kit platform
@@ -45,6 +44,10 @@ class PlatformError(ValueError):
     pass
 
 
+def kit_platform():
+    return Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / KIT_PLATFORM
+
+
 def config():
     """The platform's config.mk; paths are under PLATFORM_DIR."""
     lines = [
@@ -62,6 +65,7 @@ def config():
         "# the library has no tie or antenna cells yet",
         "export SKIP_REPAIR_TIE_FANOUT = 1",
         "export SKIP_ANTENNA_REPAIR = 1",
+        "export SKIP_ANTENNA_REPAIR_POST_DRT = 1",
         "",
         f"export PLACE_SITE = {t.SITE_NAME}",
         "export MAKE_TRACKS = $(PLATFORM_DIR)/make_tracks.tcl",
@@ -181,7 +185,7 @@ def main(argv=None):
     parser.add_argument("--gds", default="build/gds", help="folder of the cell layouts")
     parser.add_argument("--lib", default="lib", help="folder of the Liberty files")
     arguments = parser.parse_args(argv)
-    kit = arguments.kit or str(Path(os.environ.get("FLOW_HOME", FLOW_HOME)) / KIT_PLATFORM)
+    kit = arguments.kit or kit_platform()
     try:
         copy(arguments.out, kit, arguments.lef, arguments.tracks, arguments.gds, arguments.lib)
     except (PlatformError, OSError) as error:

@@ -22,7 +22,6 @@ from ..files import write_atomic
 
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "flow/pinaccess/pinaccess.tcl"
-FLOW_HOME = "/opt/orfs/flow"
 TECH_LEF = "platforms/ihp-sg13g2/lef/sg13g2_tech.lef"
 ORIENTATIONS = ("R0", "MX")
 NEEDED = 2
@@ -30,6 +29,10 @@ NEEDED = 2
 
 class PinAccessError(ValueError):
     pass
+
+
+def kit_tech_lef():
+    return Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / TECH_LEF
 
 
 def read(text, source):
@@ -214,9 +217,8 @@ def main(argv=None):
     parser.add_argument("--openroad", default="openroad")
     args = parser.parse_args(argv)
     tracks = args.tracks or str(Path(args.lef).with_name("afkeep_tracks.tcl"))
-    tech_lef = args.tech_lef or str(Path(os.environ.get("FLOW_HOME", FLOW_HOME)) / TECH_LEF)
     try:
-        text, problems = run(args.lef, tracks, tech_lef, args.out, args.openroad)
+        text, problems = run(args.lef, tracks, args.tech_lef or kit_tech_lef(), args.out, args.openroad)
     except (OSError, PinAccessError) as error:
         print(f"pinaccess: {error}", file=sys.stderr)
         print("pin access: ERROR", file=sys.stderr)

@@ -58,6 +58,10 @@ class SizingError(RuntimeError):
     pass
 
 
+def kit():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+
+
 def description(changes):
     """The cell's description text with the named devices' widths changed."""
     text = cells.CELLS[CELL].description
@@ -137,7 +141,7 @@ def deck(bench, corner, changes, folder=None):
     section, vdd, temp = CORNERS[corner]
     source = ROOT / "benches" / f"{bench}.sp"
     body = source.read_text().splitlines()
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+    models = kit() / "models/cornerMOSlv.lib"
     head = [f"* sizing run of {bench} at {corner}", f".lib {models} {section}", f".temp {temp}",
             f".param vdd={vdd}", netlist(changes, folder).rstrip("\n")]
     # the bench's own title line gives way to the run's
@@ -145,9 +149,7 @@ def deck(bench, corner, changes, folder=None):
 
 
 def spiceinit():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return (f"osdi '{root}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'\n"
-            "set num_threads=1\n")
+    return f"osdi '{kit() / 'osdi/psp103.osdi'}'\nset num_threads=1\n"
 
 
 def figures(text, source, wanted):

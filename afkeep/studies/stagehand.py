@@ -129,19 +129,26 @@ def read_cell(text, source, cell=CELL):
 
 def chain_load(text, source, stage=STAGE, cell=CELL):
     """The net on A and B of the stage in a chain deck: {"net", "driver", "load": farads of its capacitors}."""
-    instances, capacitors, control = {}, [], False
+    instances, elements, control, depth = {}, [], False, 0
     for count, words in statements(text, source):
         key = words[0].lower()
         if count == 1:
             continue
         elif key in (".control", ".endc"):
             control = key == ".control"
-        elif control or key.startswith("."):
+        elif control:
+            continue
+        elif key == ".subckt":
+            depth += 1
+        elif key == ".ends":
+            depth = max(depth - 1, 0)
+        # nets inside a subcircuit are its own, whatever their names
+        elif depth or key.startswith("."):
             continue
         elif key[0] == "x":
             instances[key] = (count, words)
-        elif key[0] == "c" and len(words) == 4:
-            capacitors.append((count, words))
+        else:
+            elements.append((count, words))
     if stage.lower() not in instances:
         raise StageHandError(f"{source}: no instance {stage}")
     count, words = instances[stage.lower()]
@@ -168,8 +175,19 @@ def chain_load(text, source, stage=STAGE, cell=CELL):
                                  f"takes only A and B of {stage} and capacitors as its load")
     if len(drivers) != 1:
         raise StageHandError(f"{source}: {net} has {len(drivers)} drivers of {cell} on Y, not one")
-    load = sum(number(words[3], f"{source} line {count}") for count, words in capacitors
-               if net in (words[1].lower(), words[2].lower()))
+
+    # the net is looked for in every word, so that a controlled source or an expression that names it is seen too
+    named = re.compile(rf"(?<![\w.]){re.escape(net)}(?![\w.])", re.I)
+    load = 0.0
+    for count, words in elements:
+        if not any(named.search(word) for word in words[1:]):
+            continue
+        ends = [word.lower() for word in words[1:3]]
+        if words[0][0].lower() == "c" and len(words) == 4 and ends.count(net) == 1:
+            load += number(words[3], f"{source} line {count}")
+        else:
+            raise StageHandError(f"{source} line {count}: {' '.join(words)!r} is on {net}, and the hand calculation "
+                                 f"counts only capacitors from {net} to another node with a bare value")
     return {"net": net, "driver": drivers[0], "load": load}
 
 

@@ -15,7 +15,7 @@ export SDC_FILE = $(AFKEEP_ROOT)/flow/tree4/constraint.sdc
 export DIE_AREA = 0 0 34.56 32.76
 export CORE_AREA = 2.88 5.46 31.68 27.3
 
-# the netlist is final: no port buffers, resizing, pin swaps, timing repair or clock tree
+# the netlist is final: no port buffers, resizing, pin swaps, timing or antenna repair, or clock tree
 export DONT_USE_CELLS = afkeep_inv_1 afkeep_and2dr_1
 export DONT_BUFFER_PORTS = 1
 export GPL_TIMING_DRIVEN = 0
@@ -27,6 +27,8 @@ export SKIP_VT_SWAP = 1
 export SKIP_CRIT_VT_SWAP = 1
 export SKIP_CTS_REPAIR_TIMING = 1
 export SKIP_INCREMENTAL_REPAIR = 1
+export SKIP_ANTENNA_REPAIR = 1
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 export PRE_FLOORPLAN_TCL = $(AFKEEP_ROOT)/flow/tree4/keep_netlist.tcl
 export PRE_RESIZE_TCL = $(AFKEEP_ROOT)/flow/tree4/keep_netlist.tcl
 export PRE_CTS_TCL = $(AFKEEP_ROOT)/flow/tree4/keep_netlist.tcl
