@@ -179,14 +179,23 @@ flow's own scripts around each step.
 Netlist check
 -------------
 
-After the flow, ``python -m afkeep.block.compare --every-physical`` reads the
-generated netlist and ``6_final_cells.v``, which ``flow/tree4/all_cells.tcl``
-writes from the final database with every cell (the flow's ``6_final.v`` leaves
-out cells without logic pins). It compares ports, instances, cells and every
-pin's net, and leaves out only the library's tap and fill cells, which must
-each be placed at least once. The flow added the 8 taps
-(``PHY_EDGE_ROW_*``) and 33 fills (``FILLER_*``) and changed nothing else: the
-7 instances and 26 connections are as generated.
+After the flow, ``python -m afkeep.block.compare`` reads the generated netlist
+and ``6_final_cells.v``, which ``flow/tree4/all_cells.tcl`` writes from the final
+database with every cell (the flow's ``6_final.v`` leaves out cells without logic
+pins). It compares ports, instances, cells and every pin's net, and leaves out
+only the library's tap and fill cells. A pin left unconnected in both netlists
+counts as equal, and one connected in only one of them is a difference. Whether
+every row cell is placed is left to signoff's routed check. The flow added the 8
+taps (``PHY_EDGE_ROW_*``) and 33 fills (``FILLER_*``) and changed nothing else:
+the 7 instances and 26 connections are as generated.
+
+Antenna repair is switched off after global routing (``SKIP_ANTENNA_REPAIR``)
+and after detailed routing (``SKIP_ANTENNA_REPAIR_POST_DRT``), because the
+library has no antenna cell and a repair would change the netlist. The flow
+still runs ``check_antennas`` after detailed routing, and in ``make block`` at
+the commit that switched the second repair off it found 0 net and 0 pin
+violations (``5_2_route.log``). signoff does not judge antennas, so this result
+is reported and not signed off.
 
 Sign-off
 --------
