@@ -35,6 +35,13 @@ update: lib
 	$(PYTHON) -m afkeep.build --out $(BUILD)
 	cp $(BUILD)/verilog/afkeep.v verilog/afkeep.v
 
+# the tt delay of afkeep_inv_1 against a hand calculation from its drive current, written to runs/
+.PHONY: handcheck
+handcheck: views
+	signoff extract signoff/afkeep.toml afkeep_inv_1
+	$(PYTHON) -m afkeep.char.hand --netlist $(BUILD)/extracted/afkeep_inv_1.spice --lib lib/afkeep_tt.lib \
+		--out runs/inverter_hand.md
+
 # OpenROAD's pin access on every row cell in R0 and MX rows
 pinaccess: views
 	$(PYTHON) -m afkeep.studies.pinaccess --lef $(BUILD)/lef/afkeep.lef --out $(BUILD)/pinaccess

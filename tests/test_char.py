@@ -1,3 +1,5 @@
+import os
+import re
 import shutil
 import subprocess
 import sys
@@ -177,7 +179,7 @@ def test_tables_read_back():
     made = tables.build("positive_unate", [{(0.02e-9, 1e-15): point(), (0.02e-9, 4e-15): point(150e-12)}],
                         [0.02e-9], [1e-15, 4e-15], 1.2, 20e-9)
     arc = logic.Arc("A", "Y", "positive_unate", [{}])
-    text = liberty.library(liberty.header("test", TT, [0.02e-9], [1e-15, 4e-15], "a test"),
+    text = liberty.library(liberty.header("test", TT, 0.02e-9, "a test"),
                            [liberty.cell("buf", 1.0, {"Y": "A"}, ["A"], {"A": (1e-15, 1e-15)}, [(arc, made)],
                                          [("A", 1e-9)])])
     slews, loads, rows = liberty.values(liberty.timing(text, "buf", "Y", "A", "t.lib"), "cell_rise", "t.lib")
@@ -254,35 +256,6 @@ def test_specify_delays_come_from_the_table():
     assert delays["afkeep_inv_1"][0][:3] == ("A", "Y", rows[slews.index(0.15)][loads.index(0.01)])
 
 
-# one delay against a hand calculation
-
-@pytest.fixture(scope="module")
-def inverter_netlist(tmp_path_factory):
-    """The extracted netlist of afkeep_inv_1, as signoff extract writes it from the built layout; only the
-    inverter's GDS is put into build/, where the configuration looks for it."""
-    if shutil.which("signoff") is None or shutil.which("ngspice") is None:
-        pytest.fail("the hand check needs signoff and ngspice on PATH")
-    views = tmp_path_factory.mktemp("views")
-    subprocess.run([sys.executable, "-m", "afkeep.build", "--out", str(views), "afkeep_inv_1"], cwd=ROOT, check=True)
-    (ROOT / "build/gds").mkdir(parents=True, exist_ok=True)
-    shutil.copy(views / "gds/afkeep_inv_1.gds", ROOT / "build/gds/afkeep_inv_1.gds")
-    subprocess.run(["signoff", "extract", "signoff/afkeep.toml", "afkeep_inv_1"], cwd=ROOT, check=True,
-                   capture_output=True)
-    return ROOT / "build/extracted/afkeep_inv_1.spice"
-
-
-@pytest.mark.parametrize("rising, table", [(True, "cell_rise"), (False, "cell_fall")])
-def test_inverter_delay_against_hand_calculation(inverter_netlist, tmp_path, rising, table):
-    # a 20 ps input into 60 fF; the hand figure leaves out the drain junctions and the ramp, so it is
-    # expected 5 to 15 % below the table, and a swapped edge (20 % apart) or a factor of 2 falls outside
-    text = (ROOT / "lib/afkeep_tt.lib").read_text()
-    slews, loads, rows = liberty.values(liberty.timing(text, "afkeep_inv_1", "Y", "A", "lib"), table, "lib")
-    tabled = rows[slews.index(0.02)][loads.index(0.06)] * 1e-9
-    worked = hand.step_delay("afkeep_inv_1", TT, inverter_netlist, {"A": 0 if rising else 1}, "Y", rising,
-                             60e-15, tmp_path)
-    assert 0.8 <= worked / tabled <= 1.0
-
-
 def test_edge_that_does_not_settle_fails():
     run = {(0.02e-9, 1e-15): point(5e-9)}
     with pytest.raises(tables.TableError, match="does not settle"):
@@ -302,7 +275,7 @@ def test_conditional_arc_is_found_by_its_condition():
     made = tables.build("positive_unate", [{(0.02e-9, 1e-15): point()}], [0.02e-9], [1e-15], 1.2, 20e-9)
     rising = logic.Arc("A", "Y", "positive_unate", [{"B": 0}], "!B")
     falling = logic.Arc("A", "Y", "negative_unate", [{"B": 1}], "B")
-    text = liberty.library(liberty.header("test", TT, [0.02e-9], [1e-15], "a test"),
+    text = liberty.library(liberty.header("test", TT, 0.02e-9, "a test"),
                            [liberty.cell("xor", 1.0, {"Y": "(A^B)"}, ["A", "B"],
                                          {"A": (1e-15, 1e-15), "B": (1e-15, 1e-15)},
                                          [(rising, made), (falling, made)], [("A", 1e-9)])])
@@ -335,3 +308,280 @@ def test_swapped_run_trades_edges_and_sources():
     sources = (turned["pin_1"], turned["pin_2"], turned["partner_1"], turned["partner_2"])
     assert sources == (-6e-15, 5e-15, 4e-15, -3e-15)
     assert sorted(turned) == sorted(sim.FIELDS)
+
+
+# templates and limits
+
+def grid_tables(slews, loads, sense="positive_unate"):
+    run = {(slew, load): point() for slew in slews for load in loads}
+    return tables.build(sense, [run], slews, loads, 1.2, 20e-9)
+
+
+def template_counts(text):
+    """{template name: (index_1 count, index_2 count)} of every table template in a Liberty text."""
+    found = {}
+    for kind in ("lu_table_template", "power_lut_template"):
+        for name, body in liberty.blocks(text, kind, "t.lib"):
+            counts = [len(re.search(rf'{index}\s*\(\s*"([^"]*)"', body).group(1).split(","))
+                      for index in ("index_1", "index_2")]
+            found[name] = tuple(counts)
+    return found
+
+
+def test_each_refined_grid_gets_its_own_template():
+    coarse = grid_tables([0.02e-9, 0.06e-9, 0.15e-9], [1e-15, 4e-15])
+    refined = grid_tables([0.02e-9, 0.04e-9, 0.06e-9, 0.15e-9], [1e-15, 2.5e-15, 4e-15])
+    again = grid_tables([0.02e-9, 0.06e-9, 0.15e-9], [1e-15, 4e-15])
+    arcs = [(logic.Arc(pin, "Y", "positive_unate", [{}]), made) for pin, made in zip("ABC", (coarse, refined, again))]
+    group = liberty.cell("and3", 1.0, {"Y": "((A&B)&C)"}, ["A", "B", "C"],
+                         {pin: (1e-15, 1e-15) for pin in "ABC"}, arcs, [("A", 1e-9)])
+    text = liberty.library(liberty.header("test", TT, 0.15e-9, "a test"), [group])
+    counts = template_counts(text)
+    assert counts == {"delay_3x2_s20_60_150_l1_4": (3, 2), "energy_3x2_s20_60_150_l1_4": (3, 2),
+                      "delay_4x3_s20_40_60_150_l1_2p5_4": (4, 3), "energy_4x3_s20_40_60_150_l1_2p5_4": (4, 3)}
+    used = list(re.finditer(r"\b(cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power) "
+                            r"\((\w+)\) \{", text))
+    assert len(used) == 18
+    for match in used:
+        kind, name = match.groups()
+        slews, loads, rows = liberty.values(text[match.start():], kind, "t.lib")
+        assert counts[name] == (len(slews), len(loads))
+    assert {match.group(2) for match in used} == set(counts)
+
+
+def test_max_capacitance_is_the_last_load():
+    made = grid_tables([0.02e-9], [1e-15, 60e-15])
+    group = liberty.cell("buf", 1.0, {"Y": "A"}, ["A"], {"A": (1e-15, 1e-15)},
+                         [(logic.Arc("A", "Y", "positive_unate", [{}]), made)], [("!A", 1e-9), ("A", 1e-9)])
+    pins = dict(liberty.blocks("\n".join(group.lines), "pin", "t.lib"))
+    assert "max_capacitance : 0.06;" in pins["Y"]
+    assert "max_capacitance" not in pins["A"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_max_capacitance_takes_the_smaller_last_load_either_way_round(order):
+    arcs = [(logic.Arc("A", "Y", "positive_unate", [{}]), grid_tables([0.02e-9], [1e-15, 60e-15])),
+            (logic.Arc("B", "Y", "positive_unate", [{}]), grid_tables([0.02e-9], [1e-15, 50e-15]))][::order]
+    group = liberty.cell("and2", 1.0, {"Y": "(A&B)"}, ["A", "B"], {"A": (1e-15, 1e-15), "B": (1e-15, 1e-15)},
+                         arcs, [("A", 1e-9)])
+    assert "      max_capacitance : 0.05;" in group.lines
+
+
+def test_output_without_an_arc_fails():
+    with pytest.raises(liberty.LibertyError, match="tie: output Y has no arc"):
+        liberty.cell("tie", 1.0, {"Y": "A"}, ["A"], {"A": (1e-15, 1e-15)}, [], [("A", 1e-9)])
+
+
+# leakage
+
+def test_spacer_is_every_input_low():
+    assert logic.when(DUAL.spacer()) == "!A&!A_N&!B&!B_N"
+    assert DUAL.spacer() not in DUAL.states()
+
+
+def test_spacer_leakage_is_listed_but_not_in_the_mean():
+    made = grid_tables([0.02e-9], [1e-15])
+    group = liberty.cell("buf", 1.0, {"Y": "A"}, ["A"], {"A": (1e-15, 1e-15)},
+                         [(logic.Arc("A", "Y", "positive_unate", [{}]), made)],
+                         [("!A&A_N", 1e-9), ("A&!A_N", 3e-9)], ("!A&!A_N", 10e-9))
+    text = "\n".join(group.lines)
+    assert "cell_leakage_power : 2;" in text
+    assert re.findall(r'value : ([\d.]+);\s*when : "([^"]*)"', text) == [("1", "!A&A_N"), ("3", "A&!A_N"),
+                                                                       ("10", "!A&!A_N")]
+
+
+def test_leakage_deck_holds_each_state_in_turn(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt afkeep_and2dr_1 A A_N B B_N Y Y_N VDD VSS\n.ends\n")
+    deck = sim.leakage_deck(DUAL, TT, netlist, DUAL.states() + [DUAL.spacer()])
+    control = deck.split(".control")[1]
+    assert control.count("op\n") == 5 and "echo state 4 $&power" in control
+    last = control.split("echo state 3")[1]
+    assert [line for line in last.splitlines() if line.startswith("alter")] == [
+        f"alter vin_{pin} dc = 0" for pin in ("a", "a_n", "b", "b_n")]
+    assert "let power = -1.2 * (i(vvdd))" in last
+
+
+# input capacitance
+
+def charge_run(pin_1=-2e-15, pin_2=2e-15, partner_1=0.0, partner_2=0.0):
+    return {(characterise.SLEWS[1], characterise.LOADS[0]): point(pin_1=pin_1, pin_2=pin_2, partner_1=partner_1,
+                                                                  partner_2=partner_2)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_input_capacitance_takes_the_larger_charge_either_way_round(order):
+    # A's own arc gives 2 fF rise and 3 fF fall, and the arc of A_N sees A as its partner at 4 fF and 1 fF
+    runs = {"A": charge_run(-2.4e-15, 3.6e-15), "A_N": charge_run(-1.2e-15, 1.2e-15, 1.2e-15, -4.8e-15),
+            "B": charge_run(-1.2e-15, 1.2e-15, 1.2e-15, -1.2e-15),
+            "B_N": charge_run(-1.2e-15, 1.2e-15, 1.2e-15, -1.2e-15)}
+    found = [(arc, None, [runs[arc.related]]) for arc in DUAL.arcs()][::order]
+    caps = characterise.capacitances(DUAL, found, 1.2)
+    assert caps["A"] == pytest.approx((4e-15, 3e-15))
+    assert caps["A_N"] == pytest.approx((1e-15, 1e-15))
+
+
+def test_input_without_charge_fails():
+    inverter = logic.Cell("inv", ["A"], {"Y": "!A"})
+    (arc,) = inverter.arcs()
+    with pytest.raises(characterise.CharacterisationError, match="inv: no input charge measured on A"):
+        characterise.capacitances(inverter, [(arc, None, [charge_run(pin_2=0.0)])], 1.2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pin_charge_takes_the_larger_side_state_either_way_round(order):
+    runs = [charge_run(-1.2e-15, 6e-15), charge_run(-3.6e-15, 2.4e-15)][::order]
+    related, partner = tables.pin_charge(runs, 1.2, characterise.SLEWS[1], characterise.LOADS[0])
+    assert related == pytest.approx((3e-15, 5e-15))
+
+
+# the kit
+
+def fake_kit(root):
+    (root / sim.SPICE_FOLDER / "models").mkdir(parents=True)
+    (root / sim.SPICE_FOLDER / "osdi").mkdir()
+    (root / sim.SPICE_FOLDER / "osdi/psp103.osdi").write_text("")
+    return root
+
+
+def test_decks_take_the_kit_from_pdk_root(tmp_path, monkeypatch):
+    kit = fake_kit(tmp_path / "pdk")
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    (bin_folder / "ngspice").write_text("#!/bin/sh\nexit 0\n")
+    (bin_folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", str(bin_folder))
+    netlist = tmp_path / "inv.spice"
+    netlist.write_text(".subckt afkeep_inv_1 A Y VDD VSS\n.ends\n")
+    inverter = logic.Cell("afkeep_inv_1", ["A"], {"Y": "!A"})
+    decks = [sim.leakage_deck(inverter, TT, netlist, inverter.states()),
+             sim.arc_deck(inverter, inverter.arcs()[0], {}, TT, netlist, [(20e-12, 1e-15)]),
+             hand.deck("afkeep_inv_1", TT, netlist, {"A": 0}, "Y", 0.0, 0.6)]
+    for deck in decks:
+        includes = [line for line in deck.splitlines() if line.startswith((".lib", ".include /"))]
+        assert len(includes) == 7
+        assert all(f" {kit}/{sim.SPICE_FOLDER}/models/" in line for line in includes)
+    sim.run(decks[0], tmp_path / "run")
+    first = (tmp_path / "run/.spiceinit").read_text().splitlines()[0]
+    assert first == f"osdi '{kit}/{sim.SPICE_FOLDER}/osdi/psp103.osdi'"
+
+
+def test_default_kit_is_opt_pdk(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert sim.osdi() == Path("/opt/pdk", sim.SPICE_FOLDER, "osdi/psp103.osdi")
+
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(sim.SimulationError, match="nokit/ihp-sg13g2/libs.tech/ngspice/models: not found"):
+        sim.run("* empty\n.end\n", tmp_path / "run")
+    assert not (tmp_path / "run").exists()
+
+
+# the hand calculation
+
+def currents_log(values):
+    return "".join(f"current {number} {value}\n" for number, value in enumerate(values)) + "ngspice done\n"
+
+
+def test_step_delay_arithmetic():
+    # steps of 0.1 V into 60 fF at mean currents of 200, 200, 150, 100, 100 and 100 uA:
+    # 30 + 30 + 40 + 60 + 60 + 60 ps
+    drive = hand.currents(currents_log(["2e-4", "-2e-4", "2e-4", "1e-4", "1e-4", "1e-4", "1e-4"]), "x/run.log")
+    assert hand.delay(drive, 60e-15, 0.6) == pytest.approx(280e-12)
+
+
+def test_zero_current_names_the_step():
+    log = currents_log(["2e-4", "2e-4", "2e-4", "0", "1e-4", "1e-4", "1e-4"])
+    with pytest.raises(sim.SimulationError, match="x/run.log: drive current 3 of 0 to 6 is zero"):
+        hand.currents(log, "x/run.log")
+
+
+def test_missing_current_fails():
+    log = currents_log(["2e-4", "2e-4", "2e-4", "1e-4", "1e-4", "1e-4"])
+    with pytest.raises(sim.SimulationError, match=r"7 drive currents expected, 6 found \(no current 6\)"):
+        hand.currents(log, "x/run.log")
+
+
+def test_garbled_current_fails():
+    log = currents_log(["2e-4", "2e-4", "2e-4", "1e-4x", "1e-4", "1e-4", "1e-4"])
+    with pytest.raises(sim.SimulationError, match="cannot read 'current 3 1e-4x'"):
+        hand.currents(log, "x/run.log")
+
+
+def test_wire_capacitance_of_a_missing_net_fails(tmp_path):
+    netlist = tmp_path / "inv.spice"
+    netlist.write_text(".subckt inv A Y VDD VSS\nCw0 A VDD 1e-16\nCw1 A Y 2e-16\n.ends\n")
+    assert hand.wire_capacitance(netlist, "Y") == pytest.approx(2e-16)
+    with pytest.raises(sim.SimulationError, match="no capacitor on Z"):
+        hand.wire_capacitance(netlist, "Z")
+
+
+@pytest.mark.parametrize("line", ["Cw1 A Y 2e-16q", "Cw1 A Y"])
+def test_garbled_capacitor_fails(tmp_path, line):
+    netlist = tmp_path / "inv.spice"
+    netlist.write_text(f".subckt inv A Y VDD VSS\n{line}\n.ends\n")
+    with pytest.raises(sim.SimulationError, match="cannot read"):
+        hand.wire_capacitance(netlist, "Y")
+
+
+def test_hand_check_of_a_missing_netlist_writes_nothing(capsys, tmp_path):
+    out = tmp_path / "record.md"
+    code = hand.main(["--netlist", str(tmp_path / "none.spice"), "--lib", str(ROOT / "lib/afkeep_tt.lib"),
+                      "--out", str(out), "--work", str(tmp_path / "work")])
+    assert code == 1
+    assert "none.spice" in capsys.readouterr().err
+    assert not out.exists()
+
+
+# the spacer leakage against a separate operating point
+
+SPACER_CELL = "afkeep_and2dr_1"
+
+
+@pytest.fixture(scope="module")
+def spacer_netlist(tmp_path_factory):
+    """The extracted afkeep_and2dr_1, built and extracted in a temporary folder through a configuration of its
+    own, so that nothing is written into the project's build folder."""
+    missing = [tool for tool in ("signoff", "ngspice") if shutil.which(tool) is None]
+    if missing:
+        pytest.fail(f"the spacer comparison needs {' and '.join(missing)} on PATH")
+    folder = tmp_path_factory.mktemp("spacer")
+    subprocess.run([sys.executable, "-m", "afkeep.build", "--out", str(folder / "views"), SPACER_CELL], cwd=ROOT,
+                   check=True, capture_output=True)
+    config = folder / "extract.toml"
+    config.write_text(f'include = ["{ROOT}/signoff/afkeep.limits.toml"]\n[library]\ncells = ["{SPACER_CELL}"]\n'
+                      f'layout = "{folder}/views/gds/{{cell}}.gds"\n'
+                      f'schematic = "{folder}/views/cells/{{cell}}.spice"\n')
+    result = subprocess.run(["signoff", "extract", str(config), SPACER_CELL, "--to", str(folder / "extracted"),
+                             "--out", str(folder / "logs")], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder / "extracted" / f"{SPACER_CELL}.spice"
+
+
+def test_spacer_leakage_against_an_operating_point(spacer_netlist, tmp_path):
+    text = (ROOT / "lib/afkeep_tt.lib").read_text()
+    body = dict(liberty.blocks(text, "cell", "afkeep_tt.lib"))[SPACER_CELL]
+    listed = dict((when, float(value)) for value, when in
+                  re.findall(r'leakage_power \(\) \{\s*value : (\S+);\s*when : "([^"]*)"', body))
+    assert "!A&!A_N&!B&!B_N" in listed, f"lib/afkeep_tt.lib lists no spacer leakage for {SPACER_CELL}"
+    tabled = listed["!A&!A_N&!B&!B_N"] * 1e-9
+
+    ports = re.search(rf"^\.subckt {SPACER_CELL} (.*)$", spacer_netlist.read_text(), re.M).group(1).split()
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice")
+    inputs = [port for port in ports if port in ("A", "A_N", "B", "B_N")]
+    assert len(inputs) == 4
+    deck = [f"* {SPACER_CELL} with every input low", f".lib {models}/models/cornerMOSlv.lib mos_tt", ".temp 27",
+            f'.include "{spacer_netlist}"', f"x1 {' '.join(ports)} {SPACER_CELL}", "vsupply VDD 0 1.2",
+            "vground VSS 0 0", *(f"v{port} {port} 0 0" for port in inputs),
+            ".control", "op", "print i(vsupply)", ".endc", ".end"]
+    (tmp_path / "spacer.sp").write_text("\n".join(deck) + "\n")
+    (tmp_path / ".spiceinit").write_text(f"osdi '{models}/osdi/psp103.osdi'\nset num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", "spacer.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = re.search(r"^i\(vsupply\)\s*=\s*(\S+)", result.stdout, re.M)
+    assert result.returncode == 0 and found, result.stdout + result.stderr
+    simulated = -1.2 * float(found.group(1))
+
+    assert simulated > 0
+    assert max(simulated, tabled) / min(simulated, tabled) <= 1.35

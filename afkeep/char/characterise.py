@@ -103,7 +103,7 @@ def swapped(run):
 
 def simulate(cell, corner, netlist, out, jobs):
     """Grid runs of every arc and side state, then one more round on the points added where a delay bends;
-    returns [(arc, Tables, runs)] and the leakage of each state."""
+    returns [(arc, Tables, runs)], the leakage of each legal state and that of the spacer of a dual-rail cell."""
     arcs = cell.arcs()
     mirrored = mirrors(cell, arcs)
     simulated = [arc for arc in arcs if arc_name(arc) not in mirrored]
@@ -141,11 +141,13 @@ def simulate(cell, corner, netlist, out, jobs):
                     indexes[name] = (sorted(set(indexes[name][0]) | set(extra_slews)),
                                      sorted(set(indexes[name][1]) | set(extra_loads)))
         folder = Path(out, corner["name"], cell.name, "leakage")
-        log = pool.submit(sim.run, sim.leakage_deck(cell, corner, netlist), folder).result()
-    powers = sim.states(log, folder / "run.log", len(cell.states()))
-    leakage = [(logic.when(levels), powers[number]) for number, levels in enumerate(cell.states())]
+        held = cell.states() + ([cell.spacer()] if cell.pairs else [])
+        log = pool.submit(sim.run, sim.leakage_deck(cell, corner, netlist, held), folder).result()
+    powers = sim.states(log, folder / "run.log", len(held))
+    leakage = [(logic.when(levels), powers[number]) for number, levels in enumerate(held)]
+    spacer = leakage.pop() if cell.pairs else None
     return [(arc, made[arc_name(arc)], [runs[arc_name(arc), number] for number in range(len(arc.sides))])
-            for arc in arcs], leakage
+            for arc in arcs], leakage, spacer
 
 
 def capacitances(cell, found, vdd):
@@ -176,10 +178,10 @@ def characterise(names, corner, netlists, out, jobs):
         netlist = Path(netlists, f"{name}.spice").resolve()
         if not netlist.exists():
             raise CharacterisationError(f"{netlist}: no extracted netlist; run signoff extract first")
-        found, leakage = simulate(cell, corner, netlist, out, jobs)
+        found, leakage, spacer = simulate(cell, corner, netlist, out, jobs)
         functions = {output: logic.liberty(tree) for output, tree in cell.trees.items()}
         groups.append(liberty.cell(name, area, functions, cell.inputs, capacitances(cell, found, corner["vdd"]),
-                                   [(arc, made) for arc, made, _ in found], leakage))
+                                   [(arc, made) for arc, made, _ in found], leakage, spacer))
     return groups
 
 
@@ -208,12 +210,12 @@ def main(argv=None):
         texts = {}
         for corner in chosen:
             groups = characterise(names, known[corner], args.netlists, args.out, args.jobs)
-            slews_loads = (SLEWS, LOADS)
             prefix = "kit" if args.kit else "afkeep"
-            head = liberty.header(f"{prefix}_{corner}", known[corner], *slews_loads,
+            head = liberty.header(f"{prefix}_{corner}", known[corner], SLEWS[-1],
                                   f"the netlists of signoff extract at {corner}")
             texts[Path(args.lib, f"{prefix}_{corner}.lib")] = liberty.library(head, groups)
-    except (CharacterisationError, logic.LogicError, sim.SimulationError, tables.TableError) as error:
+    except (CharacterisationError, liberty.LibertyError, logic.LogicError, sim.SimulationError,
+            tables.TableError) as error:
         print(f"char: {error}", file=sys.stderr)
         return 1
     for path, text in texts.items():

@@ -148,6 +148,10 @@ class Cell:
             found.append(levels)
         return found
 
+    def spacer(self):
+        """Every input low, the state between the waves of a dual-rail cell; it is no legal code."""
+        return {pin: 0 for pin in self.inputs}
+
     def arcs(self):
         """Each output's arcs from each pin of its function, with the side states that let it through."""
         found = []

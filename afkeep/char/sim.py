@@ -1,12 +1,12 @@
 """ngspice decks for the arcs and leakage states of one cell, and the reading of their logs."""
 
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
 
-MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
-OSDI = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"
+SPICE_FOLDER = "ihp-sg13g2/libs.tech/ngspice"
 
 # measurement thresholds, as shares of the swing
 DELAY = 0.5
@@ -28,17 +28,30 @@ class SimulationError(RuntimeError):
     pass
 
 
+def kit():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), SPICE_FOLDER)
+
+
+def models():
+    return kit() / "models"
+
+
+def osdi():
+    return kit() / "osdi/psp103.osdi"
+
+
 def header(corner):
     process = corner["process"]
     diode = process if process in ("tt", "ss", "ff") else "tt"
+    folder = models()
     return "\n".join([
-        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
-        f".lib {MODELS}/cornerMOShv.lib mos_{process}",
-        f".lib {MODELS}/cornerRES.lib res_typ",
-        f".lib {MODELS}/cornerCAP.lib cap_typ",
-        f".lib {MODELS}/cornerHBT.lib hbt_typ",
-        f".lib {MODELS}/cornerDIO.lib dio_{diode}",
-        f".include {MODELS}/sg13g2_bondpad.lib",
+        f".lib {folder}/cornerMOSlv.lib mos_{process}",
+        f".lib {folder}/cornerMOShv.lib mos_{process}",
+        f".lib {folder}/cornerRES.lib res_typ",
+        f".lib {folder}/cornerCAP.lib cap_typ",
+        f".lib {folder}/cornerHBT.lib hbt_typ",
+        f".lib {folder}/cornerDIO.lib dio_{diode}",
+        f".include {folder}/sg13g2_bondpad.lib",
         f".temp {corner['temp']}",
     ])
 
@@ -120,8 +133,8 @@ def arc_deck(cell, arc, side, corner, netlist, grid):
     return "\n".join(lines + control) + "\n"
 
 
-def leakage_deck(cell, corner, netlist):
-    """One ngspice run that finds the operating point of every legal input state and prints the power that the
+def leakage_deck(cell, corner, netlist, held):
+    """One ngspice run that finds the operating point of each input state in held and prints the power that the
     sources deliver."""
     vdd = corner["vdd"]
     order = ports(netlist, cell.name)
@@ -129,7 +142,7 @@ def leakage_deck(cell, corner, netlist):
              instance(cell.name, order), f"vvdd vdd 0 {vdd}", "vvss vss 0 0"]
     lines += [f"vin_{pin.lower()} {pin.lower()} 0 dc 0" for pin in cell.inputs]
     control = [".control"]
-    for number, levels in enumerate(cell.states()):
+    for number, levels in enumerate(held):
         control += [f"alter vin_{pin.lower()} dc = {vdd if value else 0}" for pin, value in levels.items()]
         # every source at VDD, inputs too, so that gate and junction leakage are counted as signoff counts them
         drawn = " + ".join(["i(vvdd)"] + [f"i(vin_{pin.lower()})" for pin, value in levels.items() if value])
@@ -140,9 +153,12 @@ def leakage_deck(cell, corner, netlist):
 
 def run(deck, folder):
     """Run a deck in its own folder, with one thread, and return the log."""
+    for path in (models(), osdi()):
+        if not path.exists():
+            raise SimulationError(f"{path}: not found; PDK_ROOT must name the folder that holds ihp-sg13g2")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"osdi '{OSDI}'\nset num_threads=1\n")
+    (folder / ".spiceinit").write_text(f"osdi '{osdi()}'\nset num_threads=1\n")
     (folder / "deck.sp").write_text(deck)
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
