@@ -57,6 +57,53 @@ power that all sources give at the operating point of each legal input state, an
 ``cell_leakage_power`` is the mean of the states. Tap and fill cells carry their area
 only.
 
+A dual-rail cell also carries the spacer, every input low, as a leakage state
+(``when : "!A&!A_N&!B&!B_N"`` for ``afkeep_and2dr_1``), because a wave pipeline
+spends most of its time there. The spacer is outside the legal codes, so it is
+left out of ``cell_leakage_power``, and signoff's ``arcs`` check does not
+re-simulate it. The test ``test_spacer_leakage_against_an_operating_point``
+therefore builds and extracts the cell in a temporary folder, finds its operating
+point with every input at 0 V in a deck of its own, and holds the tt figure of
+``lib/afkeep_tt.lib`` to it within a factor of 1.35.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Spacer in the Liberty (nW)
+     - Separate operating point (nW)
+     - Legal codes (nW)
+   * - tt
+     - 0.486
+     - 0.486
+     - 0.552 to 0.630
+   * - ss
+     - 1.346
+     - 1.346
+     - 2.507 to 3.410
+   * - fs
+     - 12.66
+     - 12.66
+     - 24.02 to 28.08
+
+The figures come from the Liberty files of ``make update`` at commit 8313995 and
+from the same operating-point deck run at each corner on that commit's extracted
+netlist. The test runs at tt only.
+
+Each output carries a ``max_capacitance`` equal to the largest load that it was
+characterised at, 0.06 pF for every output today, so that a larger load is a
+violation in static timing and not an extrapolation. Every table has the index
+counts of its template. The writer gives one ``lu_table_template`` and one
+``power_lut_template`` for each grid in use, named by kind, shape, slews in ps and
+loads in fF (for example ``delay_7x7_s20_40_60_105_150_400_1000_l1_2p5_4_7_10_25_60``),
+and arcs on the same grid share them, because ABC stops on a table whose index
+counts differ from its template. ``tests/test_liberty_tools.py`` runs Yosys
+``read_liberty -lib`` and ``abc -liberty`` on a small netlist of an inverter and an
+AND with each committed Liberty file, alone and beside the kit's typical library.
+Beside the kit's library ABC maps at every corner. Alone, ABC reads each file but
+its mapper refuses a library of only two cell classes, so that case is a listed
+miss in ``signoff/pending`` until the library has more static cells.
+
 ``afkeep_and2dr_1`` has four arcs, A and B to Y and A_N and B_N to Y_N, all positive
 unate, each with one side state. Driven by levels, the cell is a static gate, and
 three of its falling edges show what its lockouts do. When A falls with B held high,
@@ -77,15 +124,17 @@ characteriser. The ``arcs`` check simulates one grid point and the bends of each
 table again and found every delay and slew within 5 % or 2 ps, and the capacitances,
 leakage states and energies within a factor of 1.35.
 
-The test ``test_inverter_delay_against_hand_calculation`` works out the delay of
+``make handcheck`` (``python -m afkeep.char.hand``) works out the delay of
 ``afkeep_inv_1`` for a 20 ps input into 60 fF from DC operating points of the
-extracted netlist. The output's capacitance is the load plus the extracted wire
-capacitance on Y, and the current is that of the driving device at six output
-voltages between the rail and half the swing. The hand figure leaves out the drain
-junctions and the input ramp, so it must lie between 0.8 and 1.0 of the table. It
-came to 167.6 ps against 185.5 ps rising and 133.5 ps against 150.3 ps falling (0.90
-and 0.89). The two edges are 20 % apart, so a swapped rise and fall or a factor of 2
-falls outside.
+extracted netlist and writes ``runs/inverter_hand.md``. The output's capacitance
+is the load plus the extracted wire capacitance on Y, and the current is that of
+the driving device at six output voltages between the rail and half the swing.
+The hand figure leaves out the drain junctions and the input ramp, so it is
+expected below the table. At commit 8313995 it came to 167.6 ps against 185.5 ps
+rising and 133.5 ps against 150.3 ps falling (0.904 and 0.888). The two edges are
+20 % apart, so a swapped rise and fall or a factor of 2 would show. The figure is
+a record and not a test, because signoff's ``arcs`` check already re-simulates
+every table.
 
 Second opinion
 --------------

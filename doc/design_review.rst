@@ -244,4 +244,6 @@ row says so, and the item stands in ``signoff/pending``.
      - The Liberty of every dual-rail cell carries the spacer as a leakage
        state, compared once with a separate operating-point simulation of the
        extracted cell within a factor of 1.35.
-     - SPACER_TEST
+     - ``test_spacer_leakage_against_an_operating_point`` in
+       ``tests/test_char.py`` at tt, with the figures in
+       ``doc/characterisation.rst``.
