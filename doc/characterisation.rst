@@ -67,6 +67,87 @@ holds B high or raises it. When B falls, the lockout of X opens and Y falls in
 146 ps. In a wave pipeline every input falls in the spacer and the cell never meets
 the slow cases, but a static path through the cell must allow for them.
 
+What only a bench measures
+--------------------------
+
+The Liberty times each cell as a static gate between legal codes. The transitions
+of a wave pipeline that no arc describes are measured by the project's benches in
+``signoff/afkeep.toml`` and ``signoff/hardening.toml``. Tap and fill cells have no
+timing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Timed by the Liberty
+     - Measured only by a bench
+   * - ``afkeep_inv_1``
+     - A to Y, rise and fall
+     - none, the cell is static
+   * - ``afkeep_and2dr_1``
+     - A and B to Y, A_N and B_N to Y_N, rise and fall, between legal codes
+     - * a late B in the code (0,1) delaying Y_N (``arrival``)
+       * a late gating input arriving from the spacer, in every code (``arrival``)
+       * the self-reset and the pulse width along a chain (``chain8``, ``chain8_mixed``)
+       * a change of code from wave to wave (``seq2``)
+   * - ``afkeep_pulse_1``
+     - none yet (the characteriser has no pulse model)
+     - * one pulse on each rise of A, its width over VPW and no pulse on the fall of A
+         (``pulse``)
+       * the launch of an eight-stage chain (``pulse_launch``)
+
+X_N discharges through A_N over the foot that B gates, so in the code (0,1) Y_N
+waits for B as well as for A_N. Under the legal codes B rises only as B_N falls,
+which can only turn Y_N off, so B moves Y_N only in the negative sense. An arc for
+the late B, in which Y_N rises after B, is positive and fails signoff's ``liberty``
+check, so the Liberty has none and OpenSTA finds no path from B to Y_N.
+
+The bench ``arrival`` (``benches/arrival.sp``) starts every wave from the spacer,
+with every rail low and the cell reset, and raises the two rails of a code either
+together or with A or B late by 30, 60 and 100 ps. That gives seven waves for each
+of the four codes, one every 2 ns. Each rail comes from a shaped source of its own
+like that of ``chain8``, every source carries an A and a B input as a ``chain8``
+stage does, and the cell drives the load of a ``chain8`` stage. The post
+script ``afkeep.studies.arrival`` takes the delay from the 50 % crossing of the later
+input at the cell's pin to the 50 % crossing of the output that fires (Y in the code
+(1,1), Y_N otherwise). The spread of an output is its longest delay less its shortest
+over the waves in which it fires. The specification gives no limit for these delays,
+so their rows print them without judging. The row ``arrival_quiet`` holds the output
+that must stay low to at most 10 % of VDD.
+
+.. list-table:: Arrival bench of ``afkeep_and2dr_1`` (``runs/arrival.md``)
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1.2 V, 27 C
+     - ss, 1.08 V, 125 C
+   * - Delay of Y, shortest to longest (ps)
+     - 147.5 to 168.5
+     - 238.2 to 269.6
+   * - Spread of Y (ps)
+     - 21.0
+     - 31.4
+   * - Delay of Y_N, shortest to longest (ps)
+     - 64.3 to 175.9
+     - 167.1 to 279.2
+   * - Spread of Y_N (ps)
+     - 111.6
+     - 112.1
+   * - Highest level of the quiet output (share of VDD)
+     - 0.0046
+     - 0.0045
+
+The figures come from ``signoff sim signoff/afkeep.toml arrival --corner tt`` and
+``--corner ss`` on commit 4198520, and ``runs/arrival.md`` gives the delay of every
+wave. In the codes (0,0) and (1,0) B cuts the path through A_N, so Y_N fires on B_N
+alone, and a late A_N or A only shortens the delay counted from it. Those waves give
+the shortest delays of Y_N and most of its spread. In the code (0,1) a late B delays
+Y_N by its whole lateness, and Y_N follows B by 162.2 to 166.1 ps at tt and 265.7 to
+270.8 ps at ss. In the codes (0,1) and (1,1) the delay from the later input is longest
+when both rails rise together. The lateness at the pins differs from that set at the
+sources by up to 7.1 ps at tt and 11.7 ps at ss, because the cell loads its inputs
+differently in each code.
+
 Checks
 ------
 
