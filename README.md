@@ -36,7 +36,9 @@ generator has changed, the Liberty files first, because the Verilog view takes i
 OpenROAD's pin access that each signal pin has two access points on track. `make`
 runs signoff on `signoff/afkeep.toml` (tt and ss) and on `signoff/hardening.toml`,
 which adds the fs corner and the hold benches. `make sizing` repeats the sizing runs
-of `afkeep_and2dr_1` on its extracted netlist and rewrites `runs/and2dr_sizing.md`.
+of `afkeep_and2dr_1` on its extracted netlist and rewrites `runs/and2dr_sizing.md`, and
+`make handcheck` works out the delay of `afkeep_inv_1` by hand from its extracted
+netlist and rewrites `runs/inverter_hand.md`.
 Three studies are not part of `make` and each has a virtual environment of its
 own: `make comparison` characterises `sg13g2_inv_1` and `sg13g2_and2_1` the same
 way and rewrites `doc/kit_comparison.rst`, `make charlib` characterises
