@@ -6,6 +6,9 @@ from . import domino
 
 PULSE_SITES = 15
 
+# narrowest high time of A that the cell is specified for (Liberty min_pulse_width of A), in seconds
+MIN_A_WIDTH = 150e-12
+
 PULSE_1 = """
 ports A VPW Y VDD VSS
 
