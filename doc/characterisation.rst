@@ -97,12 +97,14 @@ counts of its template. The writer gives one ``lu_table_template`` and one
 ``power_lut_template`` for each grid in use, named by kind, shape, slews in ps and
 loads in fF (for example ``delay_7x7_s20_40_60_105_150_400_1000_l1_2p5_4_7_10_25_60``),
 and arcs on the same grid share them, because ABC stops on a table whose index
-counts differ from its template. ``tests/test_liberty_tools.py`` runs Yosys
-``read_liberty -lib`` and ``abc -liberty`` on a small netlist of an inverter and an
-AND with each committed Liberty file, alone and beside the kit's typical library.
-Beside the kit's library ABC maps at every corner. Alone, ABC reads each file but
-its mapper refuses a library of only two cell classes, so that case is a listed
-miss in ``signoff/pending`` until the library has more static cells.
+counts differ from its template. ``tests/test_liberty_tools.py`` has ABC's own
+reader (``yosys-abc -c "read_lib FILE"``) read each committed Liberty file, and runs
+Yosys ``read_liberty -lib`` and ``abc -liberty`` on a small netlist of an inverter
+and an AND with each file beside the kit's typical library, where ABC maps at every
+corner. With an Afkeep file alone, ABC's mapper refuses a library of only two cell
+classes, and in one CI run on two cores the refused run left Yosys waiting on its
+pipe to ABC until the run was stopped. That case is therefore listed but not run,
+and it stands in ``signoff/pending`` until the library has more static cells.
 
 ``afkeep_and2dr_1`` has four arcs, A and B to Y and A_N and B_N to Y_N, all positive
 unate, each with one side state. Driven by levels, the cell is a static gate, and

@@ -7,6 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_TYPICAL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+CORNERS = ["tt", "ss", "fs"]
 
 SMALL = """module small(input a, input b, output y, output z);
   assign y = ~a;
@@ -14,20 +15,30 @@ SMALL = """module small(input a, input b, output y, output z);
 endmodule
 """
 
-# ABC's own words when a library is too small for its mapper
-TOO_FEW_CLASSES = "Library with only 2 cell classes cannot be used"
-
 
 def kit_typical():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_TYPICAL)
 
 
-@pytest.mark.parametrize("beside_kit", [False, True], ids=["alone", "beside_kit"])
-@pytest.mark.parametrize("corner", ["tt", "ss", "fs"])
-def test_yosys_maps_with_the_library(tmp_path, corner, beside_kit):
-    if shutil.which("yosys") is None:
-        pytest.fail("yosys is not installed")
-    files = [ROOT / f"lib/afkeep_{corner}.lib"] + ([kit_typical()] if beside_kit else [])
+def tool(name):
+    if shutil.which(name) is None:
+        pytest.fail(f"{name} is not installed")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_abc_reads_the_library(tmp_path, corner):
+    # the Liberty reader of ABC stops on an assertion when a table's index counts differ from its template's
+    tool("yosys-abc")
+    path = ROOT / f"lib/afkeep_{corner}.lib"
+    assert path.exists(), f"{path} is missing"
+    result = subprocess.run(["yosys-abc", "-c", f"read_lib {path}"], cwd=tmp_path, capture_output=True,
+                            text=True)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0 and "Assertion" not in log, f"yosys-abc exited with {result.returncode}:\n{log}"
+
+
+def synthesise(tmp_path, files):
+    tool("yosys")
     for path in files:
         assert path.exists(), f"{path} is missing"
     (tmp_path / "small.v").write_text(SMALL)
@@ -38,7 +49,18 @@ def test_yosys_maps_with_the_library(tmp_path, corner, beside_kit):
     result = subprocess.run(["yosys", "-p", script], cwd=tmp_path, capture_output=True, text=True,
                             env=dict(os.environ, TMPDIR=str(tmp_path)))
     log = result.stdout + result.stderr
-    if not beside_kit and result.returncode != 0 and TOO_FEW_CLASSES in log and "Assertion" not in log:
-        pytest.xfail("ABC reads the file, but its mapper refuses a library of two cell classes, and the only "
-                     "mappable Afkeep cells are afkeep_inv_1 and afkeep_and2dr_1")
     assert result.returncode == 0, f"yosys exited with {result.returncode}:\n{log[-4000:]}"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_yosys_maps_beside_the_kit(tmp_path, corner):
+    synthesise(tmp_path, [ROOT / f"lib/afkeep_{corner}.lib", kit_typical()])
+
+
+# ABC's mapper refuses a library of two cell classes ("Library with only 2 cell classes cannot be used"), and
+# the refused run once left Yosys waiting on its pipe to ABC for good on two cores, so the case is not run
+@pytest.mark.xfail(run=False, reason="listed miss library:liberty:abc_alone: afkeep_inv_1 and afkeep_and2dr_1 "
+                                     "are too few cell classes for ABC's mapper")
+@pytest.mark.parametrize("corner", CORNERS)
+def test_yosys_maps_alone(tmp_path, corner):
+    synthesise(tmp_path, [ROOT / f"lib/afkeep_{corner}.lib"])
