@@ -102,9 +102,10 @@ reader (``yosys-abc -c "read_lib FILE"``) read each committed Liberty file, and 
 Yosys ``read_liberty -lib`` and ``abc -liberty`` on a small netlist of an inverter
 and an AND with each file beside the kit's typical library, where ABC maps at every
 corner. With an Afkeep file alone, ABC's mapper refuses a library of only two cell
-classes, and in one CI run on two cores the refused run left Yosys waiting on its
-pipe to ABC until the run was stopped. That case is therefore listed but not run,
-and it stands in ``signoff/pending`` until the library has more static cells.
+classes, so that case is a listed miss in ``signoff/pending`` until the library has
+more static cells. The test sets TERM for Yosys, because with TERM unset or
+``dumb`` and its output piped, as in CI, Yosys and its ABC process were seen to wait
+on each other without end.
 
 ``afkeep_and2dr_1`` has four arcs, A and B to Y and A_N and B_N to Y_N, all positive
 unate, each with one side state. Driven by levels, the cell is a static gate, and
