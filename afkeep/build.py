@@ -24,6 +24,9 @@ from .views import lef, numbers, spice, tracks, verilog
 LEF_CLASS = {"afkeep_tap_1": "CORE WELLTAP", "afkeep_fill_1": "CORE SPACER", "afkeep_fill_2": "CORE SPACER",
              "afkeep_fill_4": "CORE SPACER"}
 
+# VPW is a bias on one gate, routed as an ordinary net from a block port (doc/block.rst)
+LEF_PINS = {"afkeep_pulse_1": {"VPW": {"use": "ANALOG", "direction": "INPUT"}}}
+
 
 UMASK = os.umask(0)
 os.umask(UMASK)
@@ -94,7 +97,8 @@ def generate(names, typical=TYPICAL):
         files[f"gds/{cell.name}.gds"] = canvas
         files[f"cells/{cell.name}.spice"] = spice.subckt(circuit, cell.source)
     try:
-        macros = [lef.macro(canvas, LEF_CLASS.get(canvas.name, "CORE"), ports) for canvas, ports in canvases]
+        macros = [lef.macro(canvas, LEF_CLASS.get(canvas.name, "CORE"), ports, LEF_PINS.get(canvas.name))
+                  for canvas, ports in canvases]
     except ValueError as error:
         raise BuildError(f"LEF: {error}") from None
     files["lef/afkeep.lef"] = lef.library(macros)

@@ -299,3 +299,70 @@ def test_every_via1_cut_is_given_in_its_pin_or_the_obstruction():
 def test_a_cell_without_via1_gives_none():
     text = lef.macro(inverter(), "CORE", ["A", "Y", "VSS"])
     assert "Via1" not in text
+
+
+# supply and bias pins
+
+def biased(attributes=None):
+    """inverter() with rails across the width and a bias VB on Metal2 over a gate of its own, marked POWER as
+    the layout marks VPW."""
+    canvas = inverter()
+    canvas.pins["VSS"]["shapes"] = []
+    canvas.pin("VSS", "Metal1", 0.0, -0.22, 4.0, 0.22, use="GROUND", direction="INOUT")
+    canvas.pin("VDD", "Metal1", 0.0, 5.24, 4.0, 5.68, use="POWER", direction="INOUT")
+    transistor(canvas, 3.2, 1.6)
+    canvas.box("Metal1", 3.12, 1.4, 3.28, 2.2)
+    canvas.box("Via1", 3.105, 1.905, 3.295, 2.095)
+    canvas.pin("VB", "Metal2", 3.1, 1.85, 3.3, 2.9, use="POWER", direction="INOUT")
+    return lef.macro(canvas, "CORE", ["A", "Y", "VB", "VDD", "VSS"], attributes)
+
+
+def pin_lines(text, pin):
+    lines = text.splitlines()
+    start = lines.index(f"  PIN {pin}")
+    return [line.strip() for line in lines[start:lines.index(f"  END {pin}", start)]]
+
+
+def test_a_bias_pin_takes_the_given_use_and_no_abutment():
+    text = biased({"VB": {"use": "ANALOG", "direction": "INPUT"}})
+    lines = pin_lines(text, "VB")
+    assert lines[1:3] == ["DIRECTION INPUT ;", "USE ANALOG ;"]
+    assert "SHAPE ABUTMENT ;" not in lines
+    _, antennas = sections(text, "lef_case")
+    assert figure(antennas, "VB", "ANTENNAGATEAREA") == pytest.approx(0.065)
+
+
+def test_only_the_rails_abut():
+    text = biased()
+    for pin, use in (("VDD", "POWER"), ("VSS", "GROUND")):
+        assert pin_lines(text, pin)[2:4] == [f"USE {use} ;", "SHAPE ABUTMENT ;"]
+    lines = pin_lines(text, "VB")
+    assert lines[1:3] == ["DIRECTION INOUT ;", "USE POWER ;"]
+    assert "SHAPE ABUTMENT ;" not in lines
+
+
+def test_a_rail_short_of_one_side_does_not_abut():
+    canvas = inverter()
+    canvas.pin("VDD", "Metal1", 0.0, 5.24, 3.52, 5.68, use="POWER", direction="INOUT")
+    assert "SHAPE ABUTMENT ;" not in pin_lines(lef.macro(canvas, "CORE", ["A", "Y", "VDD"]), "VDD")
+
+
+@pytest.mark.parametrize("attributes, message", [
+    ({"VC": {"use": "ANALOG"}}, "attributes are given for VC, which is no port"),
+    ({"VB": {"use": "BIAS"}}, "pin VB has the unknown LEF attributes"),
+    ({"VB": {"direction": "IN"}}, "pin VB has the unknown LEF attributes"),
+    ({"VB": {"shape": "ABUTMENT"}}, "pin VB has the unknown LEF attributes"),
+])
+def test_unknown_pin_attributes_fail(attributes, message):
+    with pytest.raises(ValueError, match=f"lef_case: {message}"):
+        biased(attributes)
+
+
+def test_the_built_pulse_generator_has_vpw_as_an_analog_input(library):
+    text = library["lef/afkeep.lef"]
+    start = text.index("MACRO afkeep_pulse_1\n")
+    macro = text[start:text.index("END afkeep_pulse_1\n", start)]
+    lines = pin_lines(macro, "VPW")
+    assert lines[1:3] == ["DIRECTION INPUT ;", "USE ANALOG ;"]
+    assert "SHAPE ABUTMENT ;" not in lines
+    assert text.count("SHAPE ABUTMENT ;") == 2 * text.count("\nMACRO ")

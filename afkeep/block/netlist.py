@@ -4,7 +4,9 @@ checked against the library's cells.
     python -m afkeep.block.netlist tree4 --out build/block/tree4.v
 
 Tap and fill cells have no logic pins and are placed by the flow, so a
-description may not name them.
+description may not name them. A bias pin (a port of the cell's circuit that is
+neither a logic pin nor a supply, such as VPW) is routed as its own net from a
+bias port of the block and reaches nothing else.
 """
 
 import argparse
@@ -13,9 +15,11 @@ import re
 import sys
 
 from .. import cells as library
+from .. import circuit as circuits
 from ..files import write_atomic
 
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
+SUPPLIES = ("VDD", "VSS")
 
 
 class NetlistError(ValueError):
@@ -35,6 +39,7 @@ class Block:
     inputs: tuple
     outputs: tuple
     instances: tuple
+    biases: tuple = ()
 
 
 def dual_rail_and(name, left, right, out):
@@ -44,22 +49,38 @@ def dual_rail_and(name, left, right, out):
 
 
 def tree4():
-    """A two-level dual-rail AND of a0..a3; each input's false rail comes from an inverter."""
+    """A two-level dual-rail AND of a0..a3, each input's false rail from an inverter, and a pulse generator
+    on req whose width is set by the bias port vpw."""
     inputs = tuple(f"a{k}" for k in range(4))
     instances = [Instance(f"inv{k}", "afkeep_inv_1", {"A": port, "Y": f"{port}_n"}) for k, port in enumerate(inputs)]
     instances += [dual_rail_and("and0", "a0", "a1", "s0"), dual_rail_and("and1", "a2", "a3", "s1"),
                   dual_rail_and("and2", "s0", "s1", "y")]
-    return Block("tree4", inputs, ("y", "y_n"), tuple(instances))
+    instances.append(Instance("pulse0", "afkeep_pulse_1", {"A": "req", "VPW": "vpw", "Y": "pulse"}))
+    return Block("tree4", (*inputs, "req"), ("y", "y_n", "pulse"), tuple(instances), biases=("vpw",))
 
 
 BLOCKS = {"tree4": tree4}
+
+
+def bias_pins(cell):
+    """The ports of the cell's circuit that are neither logic pins nor supplies."""
+    try:
+        ports = circuits.parse(cell.name, cell.description).ports
+    except circuits.DescriptionError as error:
+        raise NetlistError(f"bad circuit description: {error}") from None
+    return tuple(port for port in ports if port not in cell.inputs and port not in cell.outputs
+                 and port not in SUPPLIES)
+
+
+def ports_of(block):
+    return [*block.inputs, *block.biases, *block.outputs]
 
 
 def check(block, cells=None):
     """The block's nets in order of first use, {net: (driver, [readers])}; any fault raises NetlistError."""
     cells = library.CELLS if cells is None else cells
     where = block.name
-    ports = list(block.inputs) + list(block.outputs)
+    ports = ports_of(block)
     for name in [block.name, *ports, *(instance.name for instance in block.instances)]:
         if not NAME.match(name):
             raise NetlistError(f"{where}: {name!r} is not a plain Verilog name")
@@ -69,6 +90,7 @@ def check(block, cells=None):
             raise NetlistError(f"{where}: {kind} {doubled[0]} is named twice")
 
     nets = {port: [f"input {port}", []] for port in block.inputs}
+    nets.update({port: [f"bias {port}", []] for port in block.biases})
     for instance in block.instances:
         label = f"instance {instance.name}"
         if instance.cell not in cells:
@@ -79,15 +101,23 @@ def check(block, cells=None):
             raise NetlistError(f"{where}: {label} is a {instance.cell}, which has no logic pins; "
                                "tap and fill cells are placed by the flow")
         label = f"{label} ({instance.cell})"
+        biases = bias_pins(cell)
         for pin in instance.pins:
-            if pin not in cell.inputs and pin not in cell.outputs:
+            if pin not in cell.inputs and pin not in cell.outputs and pin not in biases:
                 raise NetlistError(f"{where}: {label} has no pin {pin}")
-        for pin in [*cell.inputs, *cell.outputs]:
+        for pin in [*cell.inputs, *biases, *cell.outputs]:
             net = instance.pins.get(pin)
             if not net:
                 raise NetlistError(f"{where}: {label} leaves pin {pin} unconnected")
             if not NAME.match(net):
                 raise NetlistError(f"{where}: {label} pin {pin}: {net!r} is not a plain Verilog name")
+
+            # a bias is its own net from a block port, so that the flow routes it apart and buffers nothing on it
+            if (pin in biases) != (net in block.biases):
+                if pin in biases:
+                    raise NetlistError(f"{where}: {label} bias pin {pin} is on {net}, which is no bias port")
+                raise NetlistError(f"{where}: {label} pin {pin} is on the bias port {net}, which reaches "
+                                   "bias pins only")
             record = nets.setdefault(net, [None, []])
             terminal = f"{instance.name}/{pin}"
             if pin in cell.outputs:
@@ -97,11 +127,12 @@ def check(block, cells=None):
             else:
                 record[1].append(terminal)
 
-    for port in block.inputs:
-        if port in block.outputs:
-            raise NetlistError(f"{where}: port {port} is both an input and an output")
-        if not nets[port][1]:
-            raise NetlistError(f"{where}: input {port} is left unconnected")
+    for kind, group in (("input", block.inputs), ("bias", block.biases)):
+        for port in group:
+            if port in block.outputs:
+                raise NetlistError(f"{where}: port {port} is both an {kind} and an output")
+            if not nets[port][1]:
+                raise NetlistError(f"{where}: {kind} {port} is left unconnected")
     for port in block.outputs:
         if port not in nets:
             raise NetlistError(f"{where}: output {port} is left unconnected")
@@ -116,16 +147,16 @@ def check(block, cells=None):
 def verilog(block, cells=None):
     cells = library.CELLS if cells is None else cells
     nets = check(block, cells)
-    ports = list(block.inputs) + list(block.outputs)
+    ports = ports_of(block)
     lines = [f"// generated by afkeep.block.netlist from the description {block.name} in afkeep.block.netlist",
              f"module {block.name} ({', '.join(ports)});"]
-    lines += [f"  input {port};" for port in block.inputs]
+    lines += [f"  input {port};" for port in [*block.inputs, *block.biases]]
     lines += [f"  output {port};" for port in block.outputs]
     lines += [f"  wire {net};" for net in nets if net not in ports]
     lines.append("")
     for instance in block.instances:
         cell = cells[instance.cell]
-        pins = ", ".join(f".{pin}({instance.pins[pin]})" for pin in [*cell.inputs, *cell.outputs])
+        pins = ", ".join(f".{pin}({instance.pins[pin]})" for pin in [*cell.inputs, *bias_pins(cell), *cell.outputs])
         lines.append(f"  {instance.cell} {instance.name} ({pins});")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"

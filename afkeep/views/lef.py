@@ -9,6 +9,8 @@ METALS = ("Metal1", "Metal2")
 # layers joined by a cut layer, as (lower, cut, upper)
 WIRING = (("Metal1", "Via1", "Metal2"),)
 DEVICES = (("GatPoly", "Cont", "Metal1"), ("diffusion", "Cont", "Metal1"))
+USES = ("SIGNAL", "ANALOG", "POWER", "GROUND", "CLOCK")
+DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 
 
 def number(value):
@@ -151,8 +153,22 @@ def antenna(canvas, shapes, net, metal, direction):
     return lines
 
 
-def macro(canvas, cell_class, ports):
-    """One MACRO: each pin is the metal joined to its pin shapes, all other metal is OBS."""
+def abuts(metal, width):
+    """Whether the pin's Metal1 runs from side to side of the cell, as a rail that the neighbours share."""
+    edge = round(width / tech.DBU)
+    return any(piece.bbox().left <= 0 and piece.bbox().right >= edge for piece in metal["Metal1"].each())
+
+
+def macro(canvas, cell_class, ports, attributes=None):
+    """One MACRO: each pin is the metal joined to its pin shapes, all other metal is OBS. attributes maps a pin
+    to the LEF use and direction that replace the layout's marks."""
+    attributes = attributes or {}
+    for net, given in attributes.items():
+        if net not in ports:
+            raise ValueError(f"{canvas.name}: attributes are given for {net}, which is no port")
+        if set(given) - {"use", "direction"} or given.get("use", "SIGNAL") not in USES \
+                or given.get("direction", "INPUT") not in DIRECTIONS:
+            raise ValueError(f"{canvas.name}: pin {net} has the unknown LEF attributes {given}")
     shapes = layers(canvas)
     width = canvas.width
     lines = [f"MACRO {canvas.name}", f"  CLASS {cell_class} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {canvas.name} 0 0 ;",
@@ -171,11 +187,12 @@ def macro(canvas, cell_class, ports):
                 raise ValueError(f"{canvas.name}: pins {other} and {net} share metal")
         owners[net] = metal
 
+        pin = {**pin, **attributes.get(net, {})}
         lines += [f"  PIN {net}", f"    DIRECTION {pin['direction']} ;", f"    USE {pin['use']} ;"]
-        if pin["use"] in ("POWER", "GROUND"):
-            lines.append("    SHAPE ABUTMENT ;")
-        else:
+        if pin["use"] not in ("POWER", "GROUND"):
             lines += antenna(canvas, shapes, net, metal, pin["direction"])
+        elif abuts(metal, width):
+            lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
         cuts = shapes["Via1"].interacting(metal["Metal1"]).interacting(metal["Metal2"])
         cuts_left -= cuts

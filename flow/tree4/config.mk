@@ -10,13 +10,13 @@ export WORK_HOME = $(BLOCK_BUILD)/flow
 export SYNTH_NETLIST_FILES = $(BLOCK_BUILD)/tree4.v
 export SDC_FILE = $(AFKEEP_ROOT)/flow/tree4/constraint.sdc
 
-# four rows of 60 sites; the floorplan puts rows on whole row heights from the die
-# origin, so the core starts one row up
-export DIE_AREA = 0 0 34.56 32.76
-export CORE_AREA = 2.88 5.46 31.68 27.3
+# five rows of 60 sites, which leave room for a larger pulse generator; the floorplan
+# puts rows on whole row heights from the die origin, so the core starts one row up
+export DIE_AREA = 0 0 34.56 38.22
+export CORE_AREA = 2.88 5.46 31.68 32.76
 
 # the netlist is final: no port buffers, resizing, pin swaps, timing or antenna repair, or clock tree
-export DONT_USE_CELLS = afkeep_inv_1 afkeep_and2dr_1
+export DONT_USE_CELLS = afkeep_inv_1 afkeep_and2dr_1 afkeep_pulse_1
 export DONT_BUFFER_PORTS = 1
 export GPL_TIMING_DRIVEN = 0
 export SKIP_PIN_SWAP = 1
