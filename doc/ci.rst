@@ -51,3 +51,13 @@ LEF gained with it change no layout.
 
 The routing of ``afkeep_and2dr_1`` takes most of the layout stage, and it is run
 twice, once in the tests and once in ``make``. OpenROAD's pin access takes about 10 s of the layout stage.
+
+The run of commit 41db6ae (the repair of the Liberty files and of the project's own
+checks) in a fresh clone on the same two cores, with an empty HOME and no TERM, took
+1505 s, of which the tests took 90 s and ``make`` 1407 s. ``signoff/afkeep.toml``
+ended in SIGNOFF OPEN and ``signoff/hardening.toml`` in SIGNOFF PASS. The spec check
+of ``signoff/afkeep.toml`` took 525 s of it, because the bench ``arrival`` runs 28
+waves at tt and ss (about 170 s for each corner on the development machine). The
+tests grew from 54 s to 90 s, mostly because two tests build and extract one cell
+each in a temporary folder.
+
