@@ -52,8 +52,15 @@ def specify(chosen, path):
         raise BuildError(f"{path}: {error.strerror}; the Verilog view takes its delays from it") from None
     delays = {}
     try:
+        listed = {name for name, _ in liberty_file.blocks(text, "cell", path)}
         for cell in chosen:
             if not cell.outputs or not cell.timed:
+                continue
+            # a cell that is new to the library is built once before its first characterisation
+            if cell.name not in listed:
+                print(f"afkeep.build: warning: {path} has no cell {cell.name}, so its Verilog model has no "
+                      "specify block until the Liberty is characterised and the views are built again",
+                      file=sys.stderr)
                 continue
             arcs = logic.Cell(cell.name, list(cell.inputs), dict(cell.outputs), logic.pairs(cell.legal)).arcs()
             delays[cell.name] = [(arc.related, arc.output, *(point(text, cell.name, arc, kind, path)

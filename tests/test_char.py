@@ -540,24 +540,28 @@ def test_hand_check_of_a_missing_netlist_writes_nothing(capsys, tmp_path):
 SPACER_CELL = "afkeep_and2dr_1"
 
 
-@pytest.fixture(scope="module")
-def spacer_netlist(tmp_path_factory):
-    """The extracted afkeep_and2dr_1, built and extracted in a temporary folder through a configuration of its
-    own, so that nothing is written into the project's build folder."""
+def extracted(tmp_path_factory, name, purpose):
+    """One cell, built and extracted in a temporary folder through a configuration of its own, so that nothing
+    is written into the project's build folder."""
     missing = [tool for tool in ("signoff", "ngspice") if shutil.which(tool) is None]
     if missing:
-        pytest.fail(f"the spacer comparison needs {' and '.join(missing)} on PATH")
-    folder = tmp_path_factory.mktemp("spacer")
-    subprocess.run([sys.executable, "-m", "afkeep.build", "--out", str(folder / "views"), SPACER_CELL], cwd=ROOT,
+        pytest.fail(f"the {purpose} needs {' and '.join(missing)} on PATH")
+    folder = tmp_path_factory.mktemp(name)
+    subprocess.run([sys.executable, "-m", "afkeep.build", "--out", str(folder / "views"), name], cwd=ROOT,
                    check=True, capture_output=True)
     config = folder / "extract.toml"
-    config.write_text(f'include = ["{ROOT}/signoff/afkeep.limits.toml"]\n[library]\ncells = ["{SPACER_CELL}"]\n'
+    config.write_text(f'include = ["{ROOT}/signoff/afkeep.limits.toml"]\n[library]\ncells = ["{name}"]\n'
                       f'layout = "{folder}/views/gds/{{cell}}.gds"\n'
                       f'schematic = "{folder}/views/cells/{{cell}}.spice"\n')
-    result = subprocess.run(["signoff", "extract", str(config), SPACER_CELL, "--to", str(folder / "extracted"),
+    result = subprocess.run(["signoff", "extract", str(config), name, "--to", str(folder / "extracted"),
                              "--out", str(folder / "logs")], cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    return folder / "extracted" / f"{SPACER_CELL}.spice"
+    return folder / "extracted" / f"{name}.spice"
+
+
+@pytest.fixture(scope="module")
+def spacer_netlist(tmp_path_factory):
+    return extracted(tmp_path_factory, SPACER_CELL, "spacer comparison")
 
 
 def test_spacer_leakage_against_an_operating_point(spacer_netlist, tmp_path):
@@ -585,3 +589,50 @@ def test_spacer_leakage_against_an_operating_point(spacer_netlist, tmp_path):
 
     assert simulated > 0
     assert max(simulated, tabled) / min(simulated, tabled) <= 1.35
+
+
+# the leading edge of the pulse against a separate simulation
+
+PULSE_CELL = "afkeep_pulse_1"
+# the table's fastest input (ns) into 4 fF (pF)
+PULSE_SLEW, PULSE_LOAD = 0.02, 0.004
+
+
+@pytest.fixture(scope="module")
+def pulse_netlist(tmp_path_factory):
+    return extracted(tmp_path_factory, PULSE_CELL, "pulse comparison")
+
+
+def pulse_rise(netlist, folder):
+    """The 50 % delay of Y after a fast rise of A into the load of the point, with VPW at VDD as in a pipeline."""
+    ports = re.search(rf"^\.subckt {PULSE_CELL} (.*)$", netlist.read_text(), re.M | re.I).group(1).split()
+    assert sorted(ports) == ["A", "VDD", "VPW", "VSS", "Y"], f"{netlist}: ports {' '.join(ports)}"
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice")
+    # 20 % to 80 % of a straight ramp of 33.3 ps takes the table's 20 ps
+    ramp = PULSE_SLEW * 1e-9 / 0.6
+    deck = [f"* {PULSE_CELL} leading edge at tt", f".lib {models}/models/cornerMOSlv.lib mos_tt", ".temp 27",
+            f'.include "{netlist}"', f"x1 {' '.join(ports)} {PULSE_CELL}", "vsupply VDD 0 1.2", "vground VSS 0 0",
+            "vbias VPW 0 1.2", f"vstep A 0 pwl(0 0 200p 0 {200e-12 + ramp:.4g} 1.2)", f"cout Y 0 {PULSE_LOAD}p",
+            ".control", "tran 0.5p 1.2n 0 1p", "meas tran half_in when v(A)=0.6 rise=1",
+            "meas tran half_out when v(Y)=0.6 rise=1", "let delay = half_out - half_in", "print delay",
+            ".endc", ".end"]
+    (folder / "rise.sp").write_text("\n".join(deck) + "\n")
+    (folder / ".spiceinit").write_text(f"osdi '{models}/osdi/psp103.osdi'\nset num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", "rise.sp"], cwd=folder, capture_output=True, text=True)
+    found = re.search(r"^delay\s*=\s*(\S+)", result.stdout, re.M)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0 and found and "failed" not in log, log
+    return float(found.group(1))
+
+
+def test_pulse_rise_against_a_separate_simulation(pulse_netlist, tmp_path):
+    text = (ROOT / "lib/afkeep_tt.lib").read_text()
+    listed = [name for name, _ in liberty.blocks(text, "cell", "afkeep_tt.lib")]
+    assert PULSE_CELL in listed, f"lib/afkeep_tt.lib has no {PULSE_CELL}"
+    body = liberty.timing(text, PULSE_CELL, "Y", "A", "afkeep_tt.lib")
+    slews, loads, rows = liberty.values(body, "cell_rise", "afkeep_tt.lib")
+    tabled = rows[slews.index(PULSE_SLEW)][loads.index(PULSE_LOAD)] * 1e-9
+
+    simulated = pulse_rise(pulse_netlist, tmp_path)
+    assert simulated > 0
+    assert abs(simulated - tabled) <= 0.05 * tabled, f"{simulated:.4g} s simulated against {tabled:.4g} s tabled"

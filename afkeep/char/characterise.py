@@ -16,6 +16,7 @@ from pathlib import Path
 
 from .. import cells as library
 from .. import template as t
+from ..cells import pulse
 from . import liberty, logic, sim, tables
 from ..files import write_atomic
 
@@ -28,6 +29,25 @@ KIT = {
     "sg13g2_inv_1": (["A"], {"Y": "!A"}, 5.4432),
     "sg13g2_and2_1": (["A", "B"], {"X": "A&B"}, 9.072),
 }
+
+# the meaning of each bias pin of a pulse cell, as its Liberty pin states it
+BIAS = {"VPW": "analog bias of the pulse width, 0.6 V to VDD, not a logic input"}
+
+# fields of a pulse cell's point that come from its run with the bias at 0 V
+EDGE_FIELDS = ("delay_1", "slew_1", "delay_2", "slew_2")
+
+# A falls this long after the end of its rise in that run, because even with the bias at 0 V the feedback
+# node of afkeep_pulse_1 leaks down at fs and ends the pulse on its own about 4 ns after A rises
+PULSE_HOLD = 1.5e-9
+
+PULSE_NOTES = (
+    "Y pulses once on each rise of A, and the function is its level while A is shorter than the pulse",
+    "cell_rise is the leading edge of the pulse after A rises and stays high, cell_fall the fall of Y after A falls",
+    f"delays and slews are taken with VPW at 0 V and A high for {PULSE_HOLD / 1e-9:g} ns after its rise, so that "
+    "the feedback node never ends the pulse first",
+    "energy, the capacitance of A and leakage are taken with VPW at VDD, and rise_power covers the whole pulse",
+    "dont_use, so that synthesis and buffering never take the pulse generator for a buffer",
+)
 
 
 class CharacterisationError(RuntimeError):
@@ -69,7 +89,21 @@ def described(name):
     area = round(cell.sites * t.SITE_WIDTH * t.HEIGHT, 4)
     if not cell.outputs:
         return None, area
-    return logic.Cell(name, list(cell.inputs), dict(cell.outputs), logic.pairs(cell.legal)), area
+    inputs = [pin for pin in cell.inputs if pin not in bias_pins(cell)]
+    return logic.Cell(name, inputs, dict(cell.outputs), logic.pairs(cell.legal)), area
+
+
+def bias_pins(cell):
+    """The inputs of a pulse cell that no function names, such as VPW; they set the pulse and carry no logic."""
+    if cell.kind != "pulse":
+        return []
+    named = set().union(*(logic.pins(logic.parse(text)) for text in cell.outputs.values()))
+    found = [pin for pin in cell.inputs if pin not in named]
+    unstated = [pin for pin in found if pin not in BIAS]
+    if unstated:
+        raise CharacterisationError(f"{cell.name}: bias pin {', '.join(unstated)} has no meaning in "
+                                    "afkeep.char.characterise.BIAS")
+    return found
 
 
 def arc_name(arc):
@@ -150,6 +184,67 @@ def simulate(cell, corner, netlist, out, jobs):
             for arc in arcs], leakage, spacer
 
 
+def merged(held, working):
+    """A point of a pulse cell: its edges from the run with the bias at 0 V, its charges from the run at the
+    working bias."""
+    return {name: (held if name in EDGE_FIELDS else working)[name] for name in sim.FIELDS}
+
+
+def simulate_pulse(cell, bias, corner, netlist, out, jobs):
+    """Grid runs of a pulse cell's one arc with its bias pins at 0 V and at VDD, a second round on the points
+    added where a delay bends, its leakage at VDD on the bias and the capacitance of each bias pin; returns
+    [(arc, Tables, [merged run])], the leakage of each state and {bias pin: (rise, fall)}."""
+    arcs = cell.arcs()
+    if len(arcs) != 1 or arcs[0].sense != "positive_unate":
+        raise CharacterisationError(f"{cell.name}: a pulse cell needs exactly one positive arc, it has "
+                                    f"{', '.join(f'{arc.related} to {arc.output} {arc.sense}' for arc in arcs)}")
+    (arc,) = arcs
+    sides = {"held": {pin: 0 for pin in bias}, "working": {pin: 1 for pin in bias}}
+
+    def grid(name, points, round_):
+        folder = Path(out, corner["name"], cell.name, f"{arc_name(arc)}_{name}_{round_}")
+        timed = name == "held"
+        deck = sim.arc_deck(cell, arc, sides[name], corner, netlist, points, timed, PULSE_HOLD if timed else None)
+        return sim.points(sim.run(deck, folder), folder / "run.log", points)
+
+    slews, loads = list(SLEWS), list(LOADS)
+    runs = {name: {} for name in sides}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for round_ in (0, 1):
+            wanted = [(slew, load) for slew in slews for load in loads if (slew, load) not in runs["held"]]
+            if wanted:
+                futures = {name: pool.submit(grid, name, wanted, round_) for name in sides}
+                for name, future in futures.items():
+                    runs[name].update(future.result())
+            run = {point: merged(runs["held"][point], runs["working"][point]) for point in runs["held"]}
+            made = tables.build(arc.sense, [run], slews, loads, corner["vdd"], sim.WINDOW)
+            if round_ == 0:
+                extra_slews, extra_loads = tables.refine(made)
+                slews, loads = sorted(set(slews) | set(extra_slews)), sorted(set(loads) | set(extra_loads))
+        held = cell.states()
+        folder = Path(out, corner["name"], cell.name, "leakage")
+        leaking = pool.submit(sim.run, sim.leakage_deck(cell, corner, netlist, held, sides["working"]), folder)
+        folders = {pin: Path(out, corner["name"], cell.name, f"bias_{pin}") for pin in bias}
+        charging = {pin: pool.submit(sim.run, sim.bias_deck(cell, pin, corner, netlist, held, SLEWS[1]),
+                                     folders[pin]) for pin in bias}
+        powers = sim.states(leaking.result(), folder / "run.log", len(held))
+        charges = {pin: sim.bias_charges(future.result(), folders[pin] / "run.log", len(held))
+                   for pin, future in charging.items()}
+    leakage = [(logic.when(levels), powers[number]) for number, levels in enumerate(held)]
+    return [(arc, made, [run])], leakage, bias_capacitances(cell.name, charges, corner["vdd"])
+
+
+def bias_capacitances(name, charges, vdd):
+    """{pin: (rise, fall)} of each bias pin, the largest over the held input states."""
+    found = {}
+    for pin, states in charges.items():
+        rise, fall = max(-charge / vdd for charge, _ in states), max(charge / vdd for _, charge in states)
+        if min(rise, fall) <= 0:
+            raise CharacterisationError(f"{name}: no charge measured on the bias pin {pin}")
+        found[pin] = (rise, fall)
+    return found
+
+
 def capacitances(cell, found, vdd):
     caps = {pin: (0.0, 0.0) for pin in cell.inputs}
     for arc, _, runs in found:
@@ -168,9 +263,6 @@ def characterise(names, corner, netlists, out, jobs):
     """Liberty lines of each named cell at one corner."""
     groups = []
     for name in names:
-        # a pulse has no combinational model, so it gets no Liberty group until the characteriser has one
-        if name in library.CELLS and not library.get(name).timed:
-            continue
         cell, area = described(name)
         if cell is None:
             groups.append(liberty.physical(name, area, filler="fill" in name))
@@ -178,8 +270,17 @@ def characterise(names, corner, netlists, out, jobs):
         netlist = Path(netlists, f"{name}.spice").resolve()
         if not netlist.exists():
             raise CharacterisationError(f"{netlist}: no extracted netlist; run signoff extract first")
-        found, leakage, spacer = simulate(cell, corner, netlist, out, jobs)
         functions = {output: logic.liberty(tree) for output, tree in cell.trees.items()}
+        if name in library.CELLS and library.get(name).kind == "pulse":
+            bias = bias_pins(library.get(name))
+            found, leakage, bias_caps = simulate_pulse(cell, bias, corner, netlist, out, jobs)
+            caps = {**capacitances(cell, found, corner["vdd"]), **bias_caps}
+            groups.append(liberty.cell(name, area, functions, cell.inputs, caps,
+                                       [(arc, made) for arc, made, _ in found], leakage, notes=PULSE_NOTES,
+                                       widths={pin: pulse.MIN_A_WIDTH for pin in cell.inputs},
+                                       bias={pin: BIAS[pin] for pin in bias}, dont_use=True))
+            continue
+        found, leakage, spacer = simulate(cell, corner, netlist, out, jobs)
         groups.append(liberty.cell(name, area, functions, cell.inputs, capacitances(cell, found, corner["vdd"]),
                                    [(arc, made) for arc, made, _ in found], leakage, spacer))
     return groups

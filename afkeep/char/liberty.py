@@ -109,12 +109,26 @@ def leakage_group(condition, power):
     return ["    leakage_power () {", f"      value : {power / LEAKAGE:.6g};", f'      when : "{condition}";', "    }"]
 
 
-def cell(name, area, functions, inputs, capacitances, arcs, leakage, spacer=None):
+def cell(name, area, functions, inputs, capacitances, arcs, leakage, spacer=None, notes=(), widths=None,
+         bias=None, dont_use=False):
     """functions {output: Liberty function}; capacitances {pin: (rise, fall)} in farads; arcs a list of
     (arc, Tables); leakage a list of (when, watts) over the legal states, and spacer the (when, watts) of a
-    dual-rail cell with every input low, which is listed but left out of cell_leakage_power."""
-    lines = [f"  cell ({name}) {{", f"    area : {area:.6g};",
-             f"    cell_leakage_power : {sum(power for _, power in leakage) / len(leakage) / LEAKAGE:.6g};"]
+    dual-rail cell with every input low, which is listed but left out of cell_leakage_power. notes are comment
+    lines of the cell group, widths {input: min_pulse_width_high in seconds}, and bias {pin: meaning} lists the
+    input pins of no function, which get a capacitance and no arc."""
+    widths, bias = widths or {}, bias or {}
+    unknown = sorted(set(widths) - set(inputs))
+    if unknown:
+        raise LibertyError(f"{name}: min_pulse_width_high for {', '.join(unknown)}, which is no input")
+    if any(width <= 0 for width in widths.values()):
+        raise LibertyError(f"{name}: min_pulse_width_high must be positive")
+    logical = sorted(set(bias) & ({*inputs} | {arc.related for arc, _ in arcs}))
+    if logical:
+        raise LibertyError(f"{name}: bias pin {', '.join(logical)} is also a logic input")
+    lines = [f"  cell ({name}) {{", *(f"    /* {note} */" for note in notes), f"    area : {area:.6g};"]
+    if dont_use:
+        lines.append("    dont_use : true;")
+    lines.append(f"    cell_leakage_power : {sum(power for _, power in leakage) / len(leakage) / LEAKAGE:.6g};")
     for condition, power in leakage + ([spacer] if spacer else []):
         lines += leakage_group(condition, power)
     for output, function in functions.items():
@@ -139,12 +153,14 @@ def cell(name, area, functions, inputs, capacitances, arcs, leakage, spacer=None
                 lines += table(kind, "energy", tables, values, ENERGY, 8)
             lines += ["      }"]
         lines += ["    }"]
-    for pin in inputs:
+    for pin in [*inputs, *bias]:
         rise, fall = capacitances[pin]
-        lines += [f"    pin ({pin}) {{", '      direction : "input";',
+        meaning = [f"      /* {bias[pin]} */"] if pin in bias else []
+        width = [f"      min_pulse_width_high : {widths[pin] / TIME:.6g};"] if pin in widths else []
+        lines += [f"    pin ({pin}) {{", *meaning, '      direction : "input";',
                   f"      capacitance : {(rise + fall) / 2 / CAPACITANCE:.6g};",
                   f"      rise_capacitance : {rise / CAPACITANCE:.6g};",
-                  f"      fall_capacitance : {fall / CAPACITANCE:.6g};", "    }"]
+                  f"      fall_capacitance : {fall / CAPACITANCE:.6g};", *width, "    }"]
     return Group(lines + ["  }"], {grid(tables) for _, tables in arcs})
 
 

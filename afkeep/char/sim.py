@@ -77,14 +77,24 @@ def instance(cell, order):
     return f"xcell {' '.join(name.lower() for name in order)} {cell}"
 
 
-def arc_deck(cell, arc, side, corner, netlist, grid):
+def arc_deck(cell, arc, side, corner, netlist, grid, timed=True, hold=None):
     """One ngspice run over the (slew, load) points of one arc in one side state: the related pin rises at
-    START and falls one WINDOW later, and each edge's delay, slew, supply charge and input charge are printed."""
+    START and falls one WINDOW later, or hold after the end of its rise where hold is given, and each edge's
+    delay, slew, supply charge and input charge are printed. With timed False the output is not measured, and
+    its delays and slews print as 0."""
     vdd = corner["vdd"]
     order = ports(netlist, cell.name)
     related, partner = arc.related.lower(), cell.partner(arc.related)
-    rise = f"pwl(0 0 {START:g} 0 {{{START:g}+ramp}} {vdd} {START + WINDOW:g} {vdd} {{{START + WINDOW:g}+ramp}} 0)"
-    fall = f"pwl(0 {vdd} {START:g} {vdd} {{{START:g}+ramp}} 0 {START + WINDOW:g} 0 {{{START + WINDOW:g}+ramp}} {vdd})"
+
+    def turn_time(slew):
+        return START + WINDOW if hold is None else START + ramp(slew) + hold
+
+    if hold is None:
+        turn, turned = f"{START + WINDOW:g}", f"{{{START + WINDOW:g}+ramp}}"
+    else:
+        turn, turned = f"{{{START + hold:g}+ramp}}", f"{{{START + hold:g}+2*ramp}}"
+    rise = f"pwl(0 0 {START:g} 0 {{{START:g}+ramp}} {vdd} {turn} {vdd} {turned} 0)"
+    fall = f"pwl(0 {vdd} {START:g} {vdd} {{{START:g}+ramp}} 0 {turn} 0 {turned} {vdd})"
     lines = [f"* afkeep.char: {cell.name} {arc.related} to {arc.output} at {corner['name']}", header(corner),
              f".param ramp={ramp(grid[0][0]):g} load={grid[0][1]:g}", f'.include "{netlist}"',
              instance(cell.name, order),
@@ -96,7 +106,6 @@ def arc_deck(cell, arc, side, corner, netlist, grid):
     lines.append(f"cload {arc.output.lower()} 0 {{load}}")
 
     half, low, high = DELAY * vdd, SLEW[0] * vdd, SLEW[1] * vdd
-    end = START + 2 * WINDOW
     first, second = ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
     out = f"v({arc.output.lower()})"
 
@@ -107,46 +116,83 @@ def arc_deck(cell, arc, side, corner, netlist, grid):
 
     control = [".control"]
     for number, (slew_value, load) in enumerate(grid):
+        middle = turn_time(slew_value)
+        end = middle + WINDOW
         control += [
             f"alterparam ramp = {ramp(slew_value):g}", f"alterparam load = {load:g}", "reset",
             f"tran 1p {end:g} 0 {STEP:g}",
-            f"meas tran in_1 when v({related})={half:g} rise=1",
-            f"meas tran in_2 when v({related})={half:g} fall=1",
-            f"meas tran out_1 when {out}={half:g} td={START:g} {first}=1",
-            f"meas tran out_2 when {out}={half:g} td={START + WINDOW:g} {second}=1",
-            slew("slew_1", first, START), slew("slew_2", second, START + WINDOW),
-            f"meas tran charge_1 integ i(vvdd) from={START:g} to={START + WINDOW:g}",
-            f"meas tran charge_2 integ i(vvdd) from={START + WINDOW:g} to={end:g}",
-            f"meas tran leak_1 avg i(vvdd) from={START + WINDOW - TAIL:g} to={START + WINDOW:g}",
+        ]
+        if timed:
+            control += [
+                f"meas tran in_1 when v({related})={half:g} rise=1",
+                f"meas tran in_2 when v({related})={half:g} fall=1",
+                f"meas tran out_1 when {out}={half:g} td={START:g} {first}=1",
+                f"meas tran out_2 when {out}={half:g} td={middle:g} {second}=1",
+                slew("slew_1", first, START), slew("slew_2", second, middle),
+                "let delay_1 = out_1 - in_1", "let delay_2 = out_2 - in_2",
+            ]
+        else:
+            control += [f"let {name} = 0" for name in ("delay_1", "delay_2", "slew_1", "slew_2")]
+        control += [
+            f"meas tran charge_1 integ i(vvdd) from={START:g} to={middle:g}",
+            f"meas tran charge_2 integ i(vvdd) from={middle:g} to={end:g}",
+            f"meas tran leak_1 avg i(vvdd) from={middle - TAIL:g} to={middle:g}",
             f"meas tran leak_2 avg i(vvdd) from={end - TAIL:g} to={end:g}",
-            f"meas tran pin_1 integ i(vpin) from={START:g} to={START + WINDOW:g}",
-            f"meas tran pin_2 integ i(vpin) from={START + WINDOW:g} to={end:g}",
+            f"meas tran pin_1 integ i(vpin) from={START:g} to={middle:g}",
+            f"meas tran pin_2 integ i(vpin) from={middle:g} to={end:g}",
         ]
         if partner:
-            control += [f"meas tran partner_1 integ i(vpartner) from={START:g} to={START + WINDOW:g}",
-                        f"meas tran partner_2 integ i(vpartner) from={START + WINDOW:g} to={end:g}"]
+            control += [f"meas tran partner_1 integ i(vpartner) from={START:g} to={middle:g}",
+                        f"meas tran partner_2 integ i(vpartner) from={middle:g} to={end:g}"]
         else:
             control += ["let partner_1 = 0", "let partner_2 = 0"]
-        control += ["let delay_1 = out_1 - in_1", "let delay_2 = out_2 - in_2",
-                    f"echo point {number} " + " ".join(f"$&{name}" for name in FIELDS), "destroy all"]
+        control += [f"echo point {number} " + " ".join(f"$&{name}" for name in FIELDS), "destroy all"]
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
-def leakage_deck(cell, corner, netlist, held):
+def leakage_deck(cell, corner, netlist, held, bias=None):
     """One ngspice run that finds the operating point of each input state in held and prints the power that the
-    sources deliver."""
+    sources deliver; bias holds the pins of no function, such as VPW, at 0 or 1 throughout."""
     vdd = corner["vdd"]
+    bias = bias or {}
     order = ports(netlist, cell.name)
     lines = [f"* afkeep.char: {cell.name} leakage at {corner['name']}", header(corner), f'.include "{netlist}"',
              instance(cell.name, order), f"vvdd vdd 0 {vdd}", "vvss vss 0 0"]
     lines += [f"vin_{pin.lower()} {pin.lower()} 0 dc 0" for pin in cell.inputs]
+    lines += [f"vin_{pin.lower()} {pin.lower()} 0 dc {vdd if value else 0}" for pin, value in bias.items()]
     control = [".control"]
     for number, levels in enumerate(held):
         control += [f"alter vin_{pin.lower()} dc = {vdd if value else 0}" for pin, value in levels.items()]
         # every source at VDD, inputs too, so that gate and junction leakage are counted as signoff counts them
-        drawn = " + ".join(["i(vvdd)"] + [f"i(vin_{pin.lower()})" for pin, value in levels.items() if value])
+        high = [pin for pin, value in {**levels, **bias}.items() if value]
+        drawn = " + ".join(["i(vvdd)"] + [f"i(vin_{pin.lower()})" for pin in high])
         control += ["op", f"let power = -{vdd} * ({drawn})", f"echo state {number} $&power", "destroy all"]
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def bias_deck(cell, pin, corner, netlist, held, slew):
+    """One ngspice run that ramps a bias pin up at START and down one WINDOW later over the ramp of this slew,
+    with the inputs held in each state of held in turn, and prints the charge that its source gives on each
+    edge."""
+    vdd = corner["vdd"]
+    order = ports(netlist, cell.name)
+    source = f"vbias_{pin.lower()}"
+    wave = (f"pwl(0 0 {START:g} 0 {START + ramp(slew):g} {vdd} {START + WINDOW:g} {vdd} "
+            f"{START + WINDOW + ramp(slew):g} 0)")
+    lines = [f"* afkeep.char: {cell.name} {pin} charge at {corner['name']}", header(corner),
+             f'.include "{netlist}"', instance(cell.name, order), f"vvdd vdd 0 {vdd}", "vvss vss 0 0",
+             f"{source} {pin.lower()} 0 {wave}"]
+    lines += [f"vin_{name.lower()} {name.lower()} 0 dc 0" for name in cell.inputs]
+    end = START + 2 * WINDOW
+    control = [".control"]
+    for number, levels in enumerate(held):
+        control += [f"alter vin_{name.lower()} dc = {vdd if value else 0}" for name, value in levels.items()]
+        control += ["reset", f"tran 1p {end:g} 0 {STEP:g}",
+                    f"meas tran charge_1 integ i({source}) from={START:g} to={START + WINDOW:g}",
+                    f"meas tran charge_2 integ i({source}) from={START + WINDOW:g} to={end:g}",
+                    f"echo bias {number} $&charge_1 $&charge_2", "destroy all"]
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
@@ -171,11 +217,15 @@ def run(deck, folder):
     return log
 
 
-def points(log, source, grid):
-    """{(slew, load): {field: value}} from an arc run; every point must be there and every figure a number."""
+def failed(log, source):
     for line in log.splitlines():
         if "failed" in line.lower() and "meas" in line.lower():
             raise SimulationError(f"{source}: a measurement failed: {line.strip()}")
+
+
+def points(log, source, grid):
+    """{(slew, load): {field: value}} from an arc run; every point must be there and every figure a number."""
+    failed(log, source)
     found = {}
     for line in log.splitlines():
         if not line.startswith("point"):
@@ -195,6 +245,22 @@ def points(log, source, grid):
         raise SimulationError(f"{source}: no result for {len(missing)} grid points, first slew {missing[0][0]:g} s "
                               f"and load {missing[0][1]:g} F")
     return found
+
+
+def bias_charges(log, source, count):
+    """(rise, fall) charge of a bias pin's source in each held state, in coulombs, as the source gives them."""
+    failed(log, source)
+    found = {}
+    for line in log.splitlines():
+        if line.startswith("bias"):
+            words = line.split()
+            if (len(words) != 4 or not re.fullmatch(r"\d+", words[1])
+                    or not all(re.fullmatch(NUMBER, word) for word in words[2:])):
+                raise SimulationError(f"{source}: cannot read {line.strip()!r}")
+            found[int(words[1])] = (float(words[2]), float(words[3]))
+    if sorted(found) != list(range(count)):
+        raise SimulationError(f"{source}: {count} bias charges expected, {len(found)} found")
+    return [found[number] for number in range(count)]
 
 
 def states(log, source, count):
