@@ -114,6 +114,85 @@ holds B high or raises it. When B falls, the lockout of X opens and Y falls in
 146 ps. In a wave pipeline every input falls in the spacer and the cell never meets
 the slow cases, but a static path through the cell must allow for them.
 
+The pulse generator
+-------------------
+
+``afkeep_pulse_1`` has one positive-unate arc from A to Y. Its function ``Y = A`` is
+the level that Y settles to while A is shorter than the pulse, and comments in the
+Liberty group say how each table was taken. The arc is characterised on the grid,
+thresholds and input ramp of the other cells, in two runs over the grid:
+
+* With VPW at 0 V, so that the feedback node never ends the pulse, and A falling
+  1.5 ns after the end of its rise. ``cell_rise`` and ``rise_transition`` are the
+  leading edge of the pulse, and ``cell_fall`` and ``fall_transition`` the fall of Y
+  after A falls.
+* With VPW at VDD and A held for 8 ns as for every other cell, taking only the
+  charges of the supply and of A. The internal energy and the capacitance of A
+  come from this run, so ``rise_power`` is the energy of the whole pulse and
+  ``fall_power`` that of the reset after A falls.
+
+A is held for 1.5 ns only, because even with VPW at 0 V the feedback node of the
+present cell shares its charge with the drain of the bias device when Y rises and
+then leaks down. At fs the pulse then ends on its own within the 8 ns that A is held
+for the other cells, and the measurement of the fall finds no edge. Leakage is taken at the operating points of A low and A high with VPW at VDD.
+
+VPW is an input pin with a capacitance and no arc, and a comment in its pin group
+gives its meaning (analog bias of the pulse width, 0.6 V to VDD, not a logic input).
+Its capacitance is the charge that its source gives over a 100 ps ramp from 0 V to
+VDD and back, with A low and with A high, the larger of the two, over the swing. A
+carries ``min_pulse_width_high``, the narrowest high time of A that the cell is
+specified for (``MIN_A_WIDTH`` in ``afkeep/cells/pulse.py``, 0.15 ns at every
+corner). signoff does not simulate it, and the pulse generator's bench of the
+minimum width of A stands for it. The cell is ``dont_use``, so that synthesis and
+buffering never take it for a buffer. The Verilog model has the ports Y, A and VPW,
+assigns ``Y = A`` and carries the delays of the tt Liberty at 0.15 ns and 0.01 pF, as
+the other timed cells do.
+
+.. list-table:: ``afkeep_pulse_1`` at 0.06 ns and 4 fF
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - fs
+   * - Rise delay, A to Y (ps)
+     - 124.5
+     - 186.2
+     - 104.7
+   * - Fall delay, A to Y (ps)
+     - 133.0
+     - 212.5
+     - 118.4
+   * - Capacitance of A (fF)
+     - 2.65
+     - 2.58
+     - 2.62
+   * - Capacitance of VPW (fF)
+     - 3.26
+     - 3.12
+     - 3.41
+   * - ``cell_leakage_power`` (nW)
+     - 0.235
+     - 0.903
+     - 6.93
+
+The figures come from ``make lib JOBS=2`` on commit 4403778, for the cell as drawn
+at that commit. The pulse generator adds about two minutes to that run, which took
+13 min 16 s in all. ``python -m afkeep.char --corners tt,ss,fs --jobs 2
+afkeep_pulse_1`` took 2 min 15 s on the same commit.
+
+signoff's ``arcs`` check does not re-simulate these tables, because the bench
+``pulse`` stands in for the cell's logic and arcs in ``signoff/afkeep.toml``. The
+test ``test_pulse_rise_against_a_separate_simulation`` therefore builds and
+extracts the cell in a temporary folder, as the spacer test does, and simulates
+its leading edge in a deck of its own at tt, with VPW at VDD, A rising over 33 ps
+(the table's 0.02 ns slew) and 4 fF on Y. The 50 % delay must lie within 5 % of
+``cell_rise`` at that point of ``lib/afkeep_tt.lib``. On commit 4403778 it was
+104.21 ps against 104.28 ps in the table. The fall at the same point is 121.16 ps,
+16 % away, so a swapped edge or a factor of 2 fails the test. Because the deck
+holds VPW at VDD, the test also shows at that point that the leading edge taken
+with VPW at 0 V is that of the working cell.
+
 What only a bench measures
 --------------------------
 
@@ -138,10 +217,11 @@ timing.
        * the self-reset and the pulse width along a chain (``chain8``, ``chain8_mixed``)
        * a change of code from wave to wave (``seq2``)
    * - ``afkeep_pulse_1``
-     - none yet (the characteriser has no pulse model)
+     - A to Y, the leading edge of the pulse and the fall of Y after A falls
      - * one pulse on each rise of A, its width over VPW and no pulse on the fall of A
          (``pulse``)
        * the launch of an eight-stage chain (``pulse_launch``)
+       * the minimum width of A, which the Liberty gives as ``min_pulse_width_high``
 
 X_N discharges through A_N over the foot that B gates, so in the code (0,1) Y_N
 waits for B as well as for A_N. Under the legal codes B rises only as B_N falls,
@@ -204,6 +284,16 @@ in ``signoff/hardening.toml``, on the Liberty files committed with the
 characteriser. The ``arcs`` check simulates one grid point and the bends of each
 table again and found every delay and slew within 5 % or 2 ps, and the capacitances,
 leakage states and energies within a factor of 1.35.
+
+With the Liberty files of ``make lib`` on commit 4403778 in ``lib/``, every
+``liberty`` item of ``afkeep_pulse_1`` passed at tt and ss in ``signoff run
+signoff/afkeep.toml --only liberty,arcs`` (pins, area, tables, senses, missing arcs
+and the specify delays), and the ``arcs`` check noted the bench that stands in for
+the cell. ``signoff/hardening.toml`` does not list the pulse generator, so its
+``liberty`` check failed at tt, ss and fs on a cell of the Liberty files that it
+leaves unchecked. Yosys ``read_liberty -lib`` and OpenSTA 3.1.0, reading each file
+with a netlist of one ``afkeep_pulse_1`` for ``report_checks``, gave no warning, and
+OpenSTA lists the width check on A that ``min_pulse_width_high`` sets.
 
 ``make handcheck`` (``python -m afkeep.char.hand``) works out the delay of
 ``afkeep_inv_1`` for a 20 ps input into 60 fF from DC operating points of the
