@@ -173,6 +173,13 @@ def test_bias_pins_are_the_ports_beyond_logic_and_supplies():
     assert netlist.bias_pins(netlist.library.CELLS["afkeep_and2dr_1"]) == ()
 
 
+def test_a_bias_listed_among_the_inputs_is_still_a_bias():
+    cell = made_up("ports A VPW Y VDD VSS\nMN Y A VSS nmos w=0.5\nMP Y A VDD pmos w=0.5\nMW Y VPW VSS nmos w=0.5\n",
+                   inputs=("A", "VPW"))
+    assert netlist.bias_pins(cell) == ("VPW",)
+    assert netlist.logic_pins(cell) == ("A",)
+
+
 def test_a_garbled_cell_description_is_named():
     with pytest.raises(netlist.NetlistError, match="bad circuit description: cell_x"):
         netlist.bias_pins(made_up("MN Y A VSS nmos w=0.5\n"))

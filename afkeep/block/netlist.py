@@ -63,13 +63,19 @@ BLOCKS = {"tree4": tree4}
 
 
 def bias_pins(cell):
-    """The ports of the cell's circuit that are neither logic pins nor supplies."""
+    """The ports of the cell's circuit that no output function names and that are neither outputs nor supplies,
+    such as VPW, which the cell may list among its inputs."""
     try:
         ports = circuits.parse(cell.name, cell.description).ports
     except circuits.DescriptionError as error:
         raise NetlistError(f"bad circuit description: {error}") from None
-    return tuple(port for port in ports if port not in cell.inputs and port not in cell.outputs
+    named = set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", " ".join(cell.outputs.values())))
+    return tuple(port for port in ports if port not in named and port not in cell.outputs
                  and port not in SUPPLIES)
+
+
+def logic_pins(cell):
+    return tuple(pin for pin in cell.inputs if pin not in bias_pins(cell))
 
 
 def ports_of(block):
@@ -103,9 +109,9 @@ def check(block, cells=None):
         label = f"{label} ({instance.cell})"
         biases = bias_pins(cell)
         for pin in instance.pins:
-            if pin not in cell.inputs and pin not in cell.outputs and pin not in biases:
+            if pin not in logic_pins(cell) and pin not in cell.outputs and pin not in biases:
                 raise NetlistError(f"{where}: {label} has no pin {pin}")
-        for pin in [*cell.inputs, *biases, *cell.outputs]:
+        for pin in [*logic_pins(cell), *biases, *cell.outputs]:
             net = instance.pins.get(pin)
             if not net:
                 raise NetlistError(f"{where}: {label} leaves pin {pin} unconnected")
@@ -156,7 +162,7 @@ def verilog(block, cells=None):
     lines.append("")
     for instance in block.instances:
         cell = cells[instance.cell]
-        pins = ", ".join(f".{pin}({instance.pins[pin]})" for pin in [*cell.inputs, *bias_pins(cell), *cell.outputs])
+        pins = ", ".join(f".{pin}({instance.pins[pin]})" for pin in [*logic_pins(cell), *bias_pins(cell), *cell.outputs])
         lines.append(f"  {instance.cell} {instance.name} ({pins});")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
