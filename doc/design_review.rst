@@ -4,7 +4,9 @@ Design review
 The findings below come from the design review of the architecture, its second
 reading, three later cases of a second review of the plan (R1 to R3), and the
 review of the plan after the first cells were measured (P1 to P3 and C1 to C5), and
-the review of the pulse range, rail functions and Liberty (V4 and V5). Each is
+the review of the pulse range, rail functions and Liberty (V1 to V5), and the review
+of the change that gave the pulse generator its Liberty, its analog VPW pin and its
+new sizes (W1 to W8). Each is
 kept with the test or run that covers it. Where that test does not exist yet, the
 row says so, and the item stands in ``signoff/pending``.
 
@@ -247,3 +249,83 @@ row says so, and the item stands in ``signoff/pending``.
      - ``test_spacer_leakage_against_an_operating_point`` in
        ``tests/test_char.py`` at tt, with the figures in
        ``doc/characterisation.rst``.
+   * - W1
+     - The pulse generator's node F is held low only by a small keeper while A
+       stays high, so a strike can lift it and send an unrequested wave, and a
+       strike on Y can cut a launch pulse short. The strike states and upset
+       rule of the self-resetting cells do not fit a single-rail cell.
+     - serious
+     - Strike states for the pulse generator (A low, A high during the pulse,
+       A high after it) on F, the node between its bias and foot devices, N and
+       Y, with an upset counted at a launch cell that fires without a rise of A
+       or misses a pulse. To be built with the critical-charge bench.
+     - Not yet built: ``library:review:pulse_strikes`` in ``signoff/pending``.
+   * - W2
+     - With A held high for long, F stands low against the leakage of its
+       reset PMOS, which is worst at fast-PMOS corners and 150 C, none of which
+       runs in CI. The longest A of the benches is 5 ns.
+     - moderate
+     - An evaluation hold of the pulse generator with A high for 100 us at fs
+       and ss, 125 C, and a keeper-to-leakage current ratio at every corner.
+     - Not yet built: ``library:review:pulse_hold`` in ``signoff/pending``.
+   * - W3
+     - The leading edge in the Liberty is taken at VPW = 0 V, and at large
+       loads the narrowest pulse may end before Y reaches its full swing, while
+       ``max_capacitance`` allows the largest characterised load.
+     - serious
+     - The independent simulation of the leading edge runs at VPW = VDD and
+       is held to the table, taken at VPW = 0 V, within 5 % at one point. A
+       ``max_capacitance`` on Y set by the load at which the narrowest pulse
+       still fires a launch cell is not built yet.
+     - ``test_pulse_rise_against_a_separate_simulation`` in
+       ``tests/test_char.py`` at one point, and
+       ``library:review:pulse_max_capacitance`` in ``signoff/pending``.
+   * - W4
+     - The function Y = A is not the settled state of the cell with A held
+       high and VPW in range, so signoff's logic check would fail it.
+     - moderate
+     - None needed. Both ``signoff/afkeep.toml`` and ``signoff/hardening.toml``
+       let the bench ``pulse`` stand in for the cell's logic and arcs, with the
+       reason written there, and ``doc/characterisation.rst`` says that the
+       Liberty times the leading edge and a fall that follows A, and that the
+       width is measured only by benches.
+     - The ``liberty`` and ``arcs`` checks of both configurations in CI.
+   * - W5
+     - The fs Liberty, the reason for listing the pulse generator in the
+       hardening configuration, the place of the new limits file and the cost
+       of the new benches were left open.
+     - moderate
+     - The fs Liberty holds every cell and is rebuilt in CI, as it was before
+       the change. The pulse generator is in ``signoff/hardening.toml`` because
+       F is a dynamic node with a keeper, and its Liberty is in the files that
+       configuration reads. The new limits file is included by
+       ``signoff/afkeep.toml`` and needs no run of its own, and the search for
+       the narrowest A is a fixed count of 61 steps.
+     - The CI times in ``doc/ci.rst``.
+   * - W6
+     - Recovery of F between pulses is not constrained, and
+       ``min_pulse_width_high`` is checked by OpenSTA only on a pin that a
+       clock reaches.
+     - moderate
+     - A minimum low time of A measured at ss and fs and written as
+       ``min_pulse_width_low``, a bench of two rises separated by it, and req
+       declared a clock in the block constraints. Not built yet.
+     - ``library:review:pulse_recovery`` in ``signoff/pending``.
+   * - W7
+     - VPW is a routed gate net of minimum width, so coupling from F and from
+       neighbouring wires moves it during the pulse whose width it sets, and
+       its gate has no antenna protection with antenna repair off.
+     - moderate
+     - A width bench with VPW driven through a series resistance and an
+       aggressor beside it on the extracted block, and a local decoupling
+       device on VPW if that bench shows a shift. Not built yet. The block's
+       ``check_antennas`` result is reported in ``doc/block.rst``.
+     - ``library:review:vpw_coupling`` in ``signoff/pending``.
+   * - W8
+     - Slower edges than 3 ns, VPW above VDD and VPW arriving after VDD are
+       not bounded or documented.
+     - minor
+     - A ``max_transition`` on A, a row at VPW = VDD + 0.12 V at ss and the
+       power-up order in ``doc/cells.rst``. Not built yet.
+     - ``library:review:pulse_edges_bias`` in ``signoff/pending``.
+
