@@ -4,42 +4,44 @@ from .. import template as t
 from ..layout import route, rows, tech
 from . import domino
 
-PULSE_SITES = 15
+PULSE_SITES = 18
 
 # narrowest high time of A that the cell is specified for (Liberty min_pulse_width of A), in seconds
-MIN_A_WIDTH = 150e-12
+MIN_A_WIDTH = 230e-12
 
 PULSE_1 = """
 ports A VPW Y VDD VSS
 
 # NAND of A and the feedback node F, and the output inverter
-MNA   N   A    NM   nmos w=0.6
-MNF   NM  F    VSS  nmos w=0.6
-MPA   N   A    VDD  pmos w=0.4
-MPF   N   F    VDD  pmos w=0.15
-MNY   Y   N    VSS  nmos w=0.74
-MPY   Y   N    VDD  pmos w=1.6
+MNA   N   A    NM   nmos w=0.8
+MNF   NM  F    VSS  nmos w=1.1
+MPA   N   A    VDD  pmos w=1.4
+MPF   N   F    VDD  pmos w=0.4
+MNY   Y   N    VSS  nmos w=1.5 nf=2
+MPY   Y   N    VDD  pmos w=2.4 nf=2
 
 # F is reset while A is low and falls through the bias device once Y is high; the
-# keeper holds it low until A falls
-MPR   F   A    VDD  pmos w=0.5
-MND   F   Y    P    nmos w=0.15
-MNW   P   VPW  VSS  nmos w=2.2 nf=2
+# keeper holds it low until A falls. The bias device sits next to F so that at VPW = 0 V
+# it cuts F off from P, which would otherwise take part of its charge on each rise of Y.
+MPR   F   A    VDD  pmos w=1.0
+MNW   F   VPW  P    nmos w=5.5 nf=5
+MND   P   Y    VSS  nmos w=1.5 nf=2
 MNK   F   N    K    nmos w=0.15
 MNKA  K   A    VSS  nmos w=0.15
 """
 
 # P row from the left, and N row with the left edge of each chain
 PULSE_P = [
-    ("nand", ["Y", "MPY", "VDD", "MPF", "N", "MPA", "VDD", "MPR", "F"], ()),
+    ("nand", ["VDD", "MPY", "Y", "MPY", "VDD", "MPF", "N", "MPA", "VDD", "MPR", "F"], ()),
 ]
 PULSE_N = [
-    ("nand_n", ["Y", "MNY", "VSS", "MNF", "NM", "MNA", "N"], (4,), 0.53),
-    ("feedback", ["VSS", "MNKA", "K", "MNK", "F", "MND", "P", "MNW", "VSS", "MNW", "P"], (2,), 2.93),
+    ("nand_n", ["VSS", "MNY", "Y", "MNY", "VSS", "MNF", "NM", "MNA", "N"], (6,), 0.53),
+    ("feedback", ["VSS", "MNKA", "K", "MNK", "F", "MNW", "P", "MNW", "F", "MNW", "P", "MNW", "F", "MNW", "P", "MND",
+                  "VSS", "MND", "P"], (2,), 3.105),
 ]
 PULSE_ORDER = ("A", "Y", "N", "F", "P", "VSS", "VDD")
 # VPW lands on the Metal2 of this inner track, over the pad of the bias device
-PULSE_BIAS_TRACK = 9
+PULSE_BIAS_TRACK = 8
 
 
 def draw_pulse(canvas, circuit):
