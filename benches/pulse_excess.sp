@@ -15,7 +15,7 @@ voff vpw_off 0 0
 vrail_n nrail 0 0
 
 * MIN_A_WIDTH of afkeep/cells/pulse.py, held equal by tests/test_pulserange.py
-.param min_a_width=150p
+.param min_a_width=230p
 
 * a pwl source with these corners stops ngspice at one of its breakpoints with a time
 * step too small, so A has no breakpoints

@@ -12,7 +12,7 @@ vhigh vpw 0 {vdd}
 vrail_n nrail 0 0
 
 * MIN_A_WIDTH of afkeep/cells/pulse.py, held equal by tests/test_pulserange.py
-.param min_a_width=150p
+.param min_a_width=230p
 
 * as in benches/pulse_excess.sp, A has no breakpoints
 .param edge=25p a_scale=1 a_fixed=0

@@ -32,10 +32,14 @@ endmodule
 `endcelldefine
 
 `celldefine
-module afkeep_pulse_1 (Y, A);
+module afkeep_pulse_1 (Y, A, VPW);
   output Y;
   input A;
+  input VPW;
   assign Y = A;
+  specify
+    (A => Y) = (0.1439, 0.1242);
+  endspecify
 endmodule
 `endcelldefine
 
