@@ -16,16 +16,16 @@ ports A VPW Y VDD VSS
 MNA   N   A    NM   nmos w=0.8
 MNF   NM  F    VSS  nmos w=1.1
 MPA   N   A    VDD  pmos w=1.4
-MPF   N   F    VDD  pmos w=0.4
+MPF   N   F    VDD  pmos w=0.38
 MNY   Y   N    VSS  nmos w=1.5 nf=2
 MPY   Y   N    VDD  pmos w=2.4 nf=2
 
 # F is reset while A is low and falls through the bias device once Y is high; the
 # keeper holds it low until A falls. The bias device sits next to F so that at VPW = 0 V
 # it cuts F off from P, which would otherwise take part of its charge on each rise of Y.
-MPR   F   A    VDD  pmos w=1.0
+MPR   F   A    VDD  pmos w=1.5
 MNW   F   VPW  P    nmos w=5.5 nf=5
-MND   P   Y    VSS  nmos w=1.5 nf=2
+MND   P   Y    VSS  nmos w=2.0 nf=2
 MNK   F   N    K    nmos w=0.15
 MNKA  K   A    VSS  nmos w=0.15
 """
