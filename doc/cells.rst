@@ -269,10 +269,12 @@ Pulse generator
 
 ``afkeep_pulse_1`` (ports A, VPW, Y) emits one pulse on Y for each rising edge of
 A. Y is the NAND of A and a feedback node F, inverted. F is reset high through MPR
-while A is low. Once Y is high, F falls through MND (gate Y) and the bias device MNW
-(gate VPW), and the keeper MNK with MNKA then holds it low until A falls. A held
+while A is low. Once Y is high, F falls through the bias device MNW (gate VPW) and
+MND (gate Y), and the keeper MNK with MNKA then holds it low until A falls. A held
 high therefore gives exactly one pulse, a pulse never outlasts A, and the fall of A
 gives none. With VPW below the threshold of MNW, F never falls and Y follows A.
+MNW sits next to F, so that at VPW = 0 V it keeps F from sharing its charge with
+the node between the two pulldown devices.
 
 .. list-table::
    :header-rows: 1
@@ -284,34 +286,116 @@ gives none. With VPW below the threshold of MNW, F never falls and Y follows A.
    * - MNA, MNF, MPA, MPF
      - A, F
      - NAND of A and F
-     - 0.6, 0.6, 0.4, 0.15
+     - 0.8, 1.1, 1.4, 0.38
    * - MNY, MPY
      - N
      - output inverter
-     - 0.74, 1.6
+     - 1.5, 2.4 (two fingers each)
    * - MPR
      - A
      - reset of F while A is low
-     - 0.5
-   * - MND, MNW
-     - Y, VPW
+     - 1.5
+   * - MNW, MND
+     - VPW, Y
      - pulldown of F, starved by the bias
-     - 0.15, 2.2 (two fingers)
+     - 5.5 (five fingers), 2.0 (two fingers)
    * - MNK, MNKA
      - N, A
      - keeper of F while A is high
      - 0.15 each
 
-The cell is 15 sites (39.3 um2). VPW is a bias and enters on a Metal2 strip on
-inner track 9, away from the rails, and its LEF pin is USE POWER. The logic check
-sees VPW at VDD and cannot judge a pulse against a function, so the bench ``pulse``
-stands in for the cell's logic and arcs (``signoff/afkeep.toml``), and the Verilog
-view gives Y = A, the settled level. The width is 269.5 ps at VDD and 309.8 ps at
-0.6 V at tt, and 493.8 and 538.6 ps at ss (``runs/pulse_widths.md``). Above 0.8 V
-the series device MND limits the pulldown of F, so the width moves little there.
-The rows and their limits, 150 to 550 ps, are in ``signoff/pulse.limits.toml``,
-with the launch of eight ``afkeep_and2dr_1`` stages from two generators
-(``benches/pulse_launch.sp``).
+The fall of A reaches Y through MPA and MNY sooner than its rise does through MNA,
+MNF and MPY, so Y ends before A wherever A ends the pulse. The sizes and the runs
+that chose them are in ``runs/pulse_sizing.md``.
+
+The cell is 18 sites (47.2 um2). VPW is a bias and enters on a Metal2 strip on
+inner track 8, away from the rails. The logic check sees VPW at VDD and cannot
+judge a pulse against a function, so the bench ``pulse`` stands in for the cell's
+logic and arcs (``signoff/afkeep.toml``), and the Verilog view gives Y = A, the
+settled level. The rows and their limits, 150 to 550 ps, are in
+``signoff/pulse.limits.toml``, with the launch of eight ``afkeep_and2dr_1`` stages
+from two generators (``benches/pulse_launch.sp``).
+
+The width of Y at VDD/2, with Y driving A and B of an ``afkeep_and2dr_1``, is given
+below against VPW. The figures are from ``runs/pulse_widths.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VPW (V)
+     - tt, 1.2 V, 27 C (ps)
+     - ss, 1.08 V, 125 C (ps)
+     - fs, 1.32 V, 125 C (ps)
+     - ff, 1.32 V, -40 C (ps)
+   * - 0.6
+     - 322.0
+     - 460.8
+     - 242.4
+     - 223.0
+   * - 0.7
+     - 258.9
+     - 394.4
+     - 213.3
+     - 173.7
+   * - 0.8
+     - 235.5
+     - 369.0
+     - 199.1
+     - 154.5
+   * - 0.9
+     - 225.1
+     - 357.9
+     - 191.7
+     - 145.4
+   * - 1.0
+     - 220.0
+     - 352.9
+     - 187.6
+     - 140.7
+   * - 1.08
+     -
+     - 351.1
+     -
+     -
+   * - 1.1
+     - 217.6
+     -
+     - 185.3
+     - 138.2
+   * - 1.2
+     - 216.5
+     -
+     - 184.2
+     - 136.9
+   * - 1.32
+     -
+     -
+     - 183.7
+     - 136.2
+   * - Ratio, 0.6 V over VDD
+     - 1.487
+     - 1.312
+     - 1.319
+     - 1.637
+
+The width rises at every step as VPW falls, most of it below 0.8 V, where MNW runs
+near its threshold. The ratio misses the specification's 1.4 at ss. At 125 C the
+threshold of MNW drops, so VPW = 0.6 V starves F about as much as at tt while
+every other delay grows, and 1.4 at ss would need about 1.62 at tt. The
+``pulse_launch`` width rows allow at most about 1.5 at tt, because the first
+``afkeep_and2dr_1`` follows a wide pulse through its lockout and falls short of the
+chain's own width after a narrow one. ``runs/pulse_sizing.md`` lists the sets tried.
+
+The minimum width of A is 230 ps (``MIN_A_WIDTH`` in ``afkeep/cells/pulse.py``).
+Because Y follows the width of a short A, some A always gives a partial pulse, so
+the minimum is the narrowest A that drives the output of ``afkeep_and2dr_1`` to
+0.9 VDD at ss, 190 ps with VPW at VDD and A ramps of 25 ps, with 20 % added and
+rounded up to 5 ps. At 230 ps the gate fires at every corner. At 161 ps Y peaks
+at 0.93 VDD at ss and the gate's output at 0.06 VDD. Over A from the minimum to
+5 ns, at 1.0 and 0.7 ns spacing and VPW of 0 V, 0.6 V and VDD, Y was at least
+11.2 ps shorter than A at tt, ss, fs and ff. A is 3.85 um of gate. Where A is low
+for only 200 ps, its driver must let MPR reset F in that time. At ss one pair of
+``afkeep_inv_1`` does so for two generators but not for three.
 
 Cells still to be built
 -----------------------
