@@ -125,14 +125,15 @@ also covered by ``make pinaccess`` like any other signal pin, and was reached at
 Floorplan and placement
 -----------------------
 
-The placement and results below come from ``make block`` at commit 59cffea on
-the development machine, with the 15-site ``afkeep_pulse_1`` of that commit.
+The placement and results below come from ``make block`` at commit 700346d on
+the development machine, with the 18-site ``afkeep_pulse_1`` of the redesign.
+The figures that name commit 59cffea were taken with the earlier 15-site cell.
 
 The die is 34.56 x 38.22 um and the core 28.80 x 27.30 um, five rows of 60
 sites. The floorplan places rows on whole row heights from the die origin, so
 the core starts one row (5.46 um) above the die edge. Both track grids keep
 their offsets from the die origin, so the cells' own tracks are the router's.
-The fifth row leaves room for a wider pulse generator. Global placement found
+The fifth row leaves room for a wider pulse generator. At commit 59cffea global placement found
 44.5 % utilisation against its target density of 0.65, where the same netlist
 in the four-row floorplan gave 55.6 %.
 
@@ -170,7 +171,7 @@ No taps are placed inside the rows, because each cell ties its own wells
    * - 4
      - 27.30
      - R0
-     - tap, pulse0 (14.40), tap
+     - tap, pulse0 (13.92), tap
 
 .. list-table::
    :header-rows: 1
@@ -182,15 +183,15 @@ No taps are placed inside the rows, because each cell ties its own wells
    * - Core area
      - 786.24 um2
    * - Logic cells
-     - 4 ``afkeep_inv_1``, 3 ``afkeep_and2dr_1``, 1 ``afkeep_pulse_1``, 343.33 um2
+     - 4 ``afkeep_inv_1``, 3 ``afkeep_and2dr_1``, 1 ``afkeep_pulse_1``, 351.19 um2
    * - Taps
      - 10 ``afkeep_tap_1``, 78.62 um2
    * - Fills
-     - 11 ``afkeep_fill_1``, 6 ``afkeep_fill_2``, 29 ``afkeep_fill_4``, 364.29 um2
+     - 10 ``afkeep_fill_1``, 5 ``afkeep_fill_2``, 29 ``afkeep_fill_4``, 356.43 um2
    * - Utilisation
-     - 53.7 % (logic cells and taps over the core), 43.7 % for the logic cells alone
+     - 54.7 % (logic cells and taps over the core), 44.7 % for the logic cells alone
    * - Routing
-     - 209 um of wire (Metal2 44, Metal3 103, Metal4 60) and 74 vias, no detailed routing violation
+     - 207 um of wire (Metal2 41, Metal3 104, Metal4 60) and 74 vias, no detailed routing violation
    * - Worst slack
      - 0.36 ns against the virtual clock, on the AND tree
 
@@ -214,10 +215,9 @@ buffer (RSZ-0022, RSZ-0110), so ``flow/tree4/keep_netlist.tcl`` replaces them
 before those steps. It refuses to skip the clock tree when a clock has a source.
 The flow's own ``make lvs`` is not used, because signoff does LVS.
 
-``afkeep_pulse_1`` has no Liberty file at commit 59cffea, so OpenROAD reads it
-from the LEF alone (ORD-2011) and the path from req to pulse is not timed. The
-port vpw takes the input delay of every input, which is harmless because VPW
-starts no timing arc.
+``afkeep_pulse_1`` has a Liberty group, so the path from req to pulse is timed
+from its leading edge. The port vpw takes the input delay of every input, which is
+harmless because VPW starts no timing arc.
 
 The step times below are the flow's own figures from the CI run of the commit
 that brought in the block (9cc8120), in a fresh clone on two cores
@@ -286,8 +286,7 @@ routed check does not judge the block's timing, antennas or density.
 ``python -m afkeep.block.picture`` draws the routed layout into
 ``build/block/tree4.png`` with KLayout, showing the wells, diffusion, poly and
 Metal1 to Metal5. The copy below was written by ``make block`` on 2026-12-23 on
-the development machine, from the commit that brought in the block, and shows
-the four-row floorplan without the pulse generator.
+the development machine, at commit 700346d.
 
 .. image:: tree4.png
    :alt: tree4 as routed

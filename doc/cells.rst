@@ -311,8 +311,10 @@ that chose them are in ``runs/pulse_sizing.md``.
 The cell is 18 sites (47.2 um2). VPW is a bias and enters on a Metal2 strip on
 inner track 8, away from the rails. The logic check sees VPW at VDD and cannot
 judge a pulse against a function, so the bench ``pulse`` stands in for the cell's
-logic and arcs (``signoff/afkeep.toml``), and the Verilog view gives Y = A, the
-settled level. The rows and their limits, 150 to 550 ps, are in
+logic and arcs (``signoff/afkeep.toml`` and ``signoff/hardening.toml``). The
+Liberty and Verilog views give Y = A while A is short, with VPW as an input of no
+logic and A's ``min_pulse_width_high`` at the minimum width below
+(``doc/characterisation.rst``). The rows and their limits, 150 to 550 ps, are in
 ``signoff/pulse.limits.toml``, with the launch of eight ``afkeep_and2dr_1`` stages
 from two generators (``benches/pulse_launch.sp``).
 

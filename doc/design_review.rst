@@ -225,6 +225,39 @@ row says so, and the item stands in ``signoff/pending``.
        B_N. The ``hold`` bench holds every code, so X stands on its keeper in
        (0, 1) and X_N in (1, 1). ``and2_figures`` measures the capacitance of
        every input, and ``doc/cells.rst`` gives B and B_N side by side.
+   * - V1
+     - The pulse width changed by only 1.15 times at tt and 1.09 times at ss
+       from VPW = VDD to 0.6 V, because a narrow device in series with the bias
+       device limited the pulldown of F.
+     - serious
+     - The bias device sits next to F and sets the current over the range, the
+       series device is widened, and the width at VDD falls to 216.5 ps at tt.
+       The ratio reached 1.487 at tt and 1.312 at ss (``runs/pulse_widths.md``).
+       1.4 at ss would need about 1.62 at tt, which the ``pulse_launch`` width
+       rows do not allow with the present circuit (``runs/pulse_sizing.md``).
+     - ``pulse_range`` in ``signoff/pulse_range.limits.toml`` (ratio at least
+       1.4, width never falling as VPW falls) at tt and ss. The miss at ss
+       stands in ``signoff/pending``.
+   * - V2
+     - Y could outlast A, because the fall of A reached Y later than its rise
+       did.
+     - serious
+     - MPA and MNY are widened so that the fall of A reaches Y sooner than its
+       rise.
+     - ``pulse_excess`` in ``signoff/pulse_range.limits.toml`` at tt and ss,
+       over A from the minimum width to 5 ns, waves 1.0 and 0.7 ns apart and
+       VPW of 0 V, 0.6 V and VDD. Y was at least 11.2 ps shorter than A at tt,
+       ss, fs and ff (``runs/pulse_widths.md``).
+   * - V3
+     - Some width of A always gives a partial pulse, so no runt-free minimum
+       exists.
+     - serious
+     - The minimum width of A (230 ps) is the narrowest A that fires an
+       ``afkeep_and2dr_1`` fully at ss (190 ps) with 20 % added, given as
+       ``min_pulse_width_high`` of A in the Liberty, a constraint on the driver.
+     - ``pulse_min`` in ``signoff/pulse_range.limits.toml``: one full pulse
+       that fires the gate at the minimum at tt and ss, the peak of Y at 30 %
+       below it, and the search for the narrowest A, printed.
    * - V4
      - Writing the physical rail function of ``afkeep_and2dr_1`` into the
        Liberty gives B a negative-unate arc into Y_N under the legal codes,

@@ -38,7 +38,7 @@ module afkeep_pulse_1 (Y, A, VPW);
   input VPW;
   assign Y = A;
   specify
-    (A => Y) = (0.1439, 0.1242);
+    (A => Y) = (0.1456, 0.1259);
   endspecify
 endmodule
 `endcelldefine

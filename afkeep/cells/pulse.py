@@ -42,6 +42,9 @@ PULSE_N = [
 PULSE_ORDER = ("A", "Y", "N", "F", "P", "VSS", "VDD")
 # VPW lands on the Metal2 of this inner track, over the pad of the bias device
 PULSE_BIAS_TRACK = 8
+# height of the Metal1 arm of VPW to the next track: the P node's Metal1 ends at 2.12 um, 0.06 um to the
+# side of the arm's end, so the arm's lower edge keeps the 0.18 um Metal1 space from its corner
+BIAS_ARM_Y = 2.45
 
 
 def draw_pulse(canvas, circuit):
@@ -63,11 +66,18 @@ def draw_pulse(canvas, circuit):
 
 
 def bias_pin(canvas, bias, track_x):
-    """The bias pin runs up its track from a via just above the gate pad, clear of the contacts below."""
+    """The bias pin runs up its track from a via just above the gate pad, clear of the contacts below. A Metal1
+    arm reaches the next inner track to the right, high enough to keep its spacing from the P node's Metal1 below
+    it, so that a router has a second track on which to land a Via1 (the template's pin rule)."""
     pad_y = rows.gate_pad_y("nmos")
     via_y = round(t.PIN_BAND[0] + tech.VIA1 / 2 + tech.METAL1_ENDCAP_VIA1, 3)
     route.m1(canvas, (track_x, pad_y), (track_x, via_y), net=bias)
     route.via(canvas, track_x, via_y, net=bias)
+    next_x = t.inner_tracks(canvas.width)[PULSE_BIAS_TRACK + 1]
+    pad = tech.VIA1 + 2 * tech.METAL1_ENDCAP_VIA1
+    arm = tech.VIA1 + 2 * tech.METAL1_ENCLOSES_VIA1
+    route.m1(canvas, (track_x, via_y), (track_x, BIAS_ARM_Y), (next_x + pad / 2 - arm / 2, BIAS_ARM_Y),
+             width=arm, net=bias)
     half = tech.METAL2_WIDTH / 2
     bottom = round(via_y - tech.VIA1 / 2 - tech.METAL2_ENDCAP_VIA1, 3)
     canvas.pin(bias, "Metal2", track_x - half, bottom, track_x + half, t.PIN_BAND[1], use="POWER",

@@ -60,7 +60,7 @@ specification that is not built yet.
 |---|---|---|---|---|
 | `afkeep_inv_1` | Y = !A | 5 | klayout.db | the PDKMaster route fails drc, lvs and lef on the template |
 | `afkeep_and2dr_1` | Y = A & B, Y_N = A_N \| B_N | 32 | klayout.db | no c4m-flexcell generator for dual-rail domino cells |
-| `afkeep_pulse_1` | one pulse on Y for each rise of A, width set by VPW | 15 | klayout.db | not tried, because the inverter failed |
+| `afkeep_pulse_1` | one pulse on Y for each rise of A, width set by VPW | 18 | klayout.db | not tried, because the inverter failed |
 | `afkeep_tap_1` | rings, rails and ties | 3 | klayout.db | not tried, because the inverter failed |
 | `afkeep_fill_1`, `_2`, `_4` | rings, rails and implants | 1, 2, 4 | klayout.db | not tried, because the inverter failed |
 
