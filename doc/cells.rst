@@ -319,7 +319,8 @@ logic and A's ``min_pulse_width_high`` at the minimum width below
 from two generators (``benches/pulse_launch.sp``).
 
 The width of Y at VDD/2, with Y driving A and B of an ``afkeep_and2dr_1``, is given
-below against VPW. The figures are from ``runs/pulse_widths.md``.
+below against VPW, for the layout of commit 13ea3a1. The figures are from
+``runs/pulse_widths.md``, section "Width over VPW after the VPW arm".
 
 .. list-table::
    :header-rows: 1
@@ -330,58 +331,60 @@ below against VPW. The figures are from ``runs/pulse_widths.md``.
      - fs, 1.32 V, 125 C (ps)
      - ff, 1.32 V, -40 C (ps)
    * - 0.6
-     - 322.0
-     - 460.8
-     - 242.4
-     - 223.0
+     - 313.8
+     - 451.2
+     - 236.2
+     - 216.3
    * - 0.7
-     - 258.9
-     - 394.4
-     - 213.3
-     - 173.7
+     - 253.8
+     - 387.8
+     - 208.4
+     - 169.5
    * - 0.8
-     - 235.5
-     - 369.0
-     - 199.1
-     - 154.5
+     - 231.5
+     - 363.6
+     - 194.9
+     - 151.3
    * - 0.9
-     - 225.1
-     - 357.9
-     - 191.7
-     - 145.4
+     - 221.5
+     - 353.0
+     - 187.9
+     - 142.7
    * - 1.0
-     - 220.0
-     - 352.9
-     - 187.6
-     - 140.7
+     - 216.7
+     - 348.2
+     - 184.0
+     - 138.2
    * - 1.08
      -
-     - 351.1
+     - 346.5
      -
      -
    * - 1.1
-     - 217.6
+     - 214.4
      -
-     - 185.3
-     - 138.2
+     - 181.9
+     - 135.8
    * - 1.2
-     - 216.5
+     - 213.5
      -
-     - 184.2
-     - 136.9
+     - 180.8
+     - 134.6
    * - 1.32
      -
      -
-     - 183.7
-     - 136.2
+     - 180.4
+     - 134.0
    * - Ratio, 0.6 V over VDD
-     - 1.487
-     - 1.312
-     - 1.319
-     - 1.637
+     - 1.470
+     - 1.302
+     - 1.309
+     - 1.614
 
 The width rises at every step as VPW falls, most of it below 0.8 V, where MNW runs
-near its threshold. The ratio misses the specification's 1.4 at ss. At 125 C the
+near its threshold. The ratio misses the specification's 1.4 at ss. At ff the width
+at VDD, 134.0 ps, is below the 150 ps of ``pulse_width_high``, a row that runs at tt
+and ss only. At 125 C the
 threshold of MNW drops, so VPW = 0.6 V starves F about as much as at tt while
 every other delay grows, and 1.4 at ss would need about 1.62 at tt. The
 ``pulse_launch`` width rows allow at most about 1.5 at tt, because the first

@@ -61,3 +61,14 @@ waves at tt and ss (about 170 s for each corner on the development machine). The
 tests grew from 54 s to 90 s, mostly because two tests build and extract one cell
 each in a temporary folder.
 
+
+The run of commit 13ea3a1 (the redesigned pulse generator, with its Liberty view and
+the benches of ``signoff/pulse_range.limits.toml``) in a fresh clone on the same two
+cores, with an empty HOME, took 1979 s. The tests took 133 s, the views, pin access
+and the block about 120 s, the characterisation of three cells at tt, ss and fs
+811 s (the pulse generator added about 270 s), ``signoff run signoff/afkeep.toml``
+597 s, of which the spec check took 595 s, and ``signoff run
+signoff/hardening.toml`` 329 s. Both ended in SIGNOFF OPEN; what failed is on the
+pending list (the width ratio of the pulse generator at ss, 1.300, and the launch
+width ratio at fs, 1.116). The stage times inside ``make`` are taken from the times
+at which each stage wrote its last file.

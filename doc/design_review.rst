@@ -231,8 +231,9 @@ row says so, and the item stands in ``signoff/pending``.
        device limited the pulldown of F.
      - serious
      - The bias device sits next to F and sets the current over the range, the
-       series device is widened, and the width at VDD falls to 216.5 ps at tt.
-       The ratio reached 1.487 at tt and 1.312 at ss (``runs/pulse_widths.md``).
+       series device is widened, and the width at VDD falls to 213.5 ps at tt.
+       The ratio reached 1.470 at tt and 1.302 at ss on the layout of commit
+       13ea3a1 (``runs/pulse_widths.md``).
        1.4 at ss would need about 1.62 at tt, which the ``pulse_launch`` width
        rows do not allow with the present circuit (``runs/pulse_sizing.md``).
      - ``pulse_range`` in ``signoff/pulse_range.limits.toml`` (ratio at least

@@ -46,6 +46,30 @@ below 1 % of VDD after A fell. The launched `afkeep_and2dr_1` reached at least
 ff_cold the width at VDD is 136.2 ps, below the 150 ps of `pulse_width_high`, a row
 that runs at tt and ss only.
 
+## Width over VPW after the VPW arm (commit 13ea3a1)
+
+Commit 13ea3a1 gave VPW a Metal1 arm to the next inner track, so that a router can
+land on two tracks, and the router then wired the rest of the cell again. The same
+four commands, on 2026-12-23 after `make views` at that commit (with `taskset -c 6`
+or `taskset -c 7` in place of `2-7`), gave:
+
+| VPW (V) | tt (ps) | ss (ps) | fs (ps) | ff_cold (ps) |
+|---|---|---|---|---|
+| 0.6 | 313.8 | 451.2 | 236.2 | 216.3 |
+| 0.7 | 253.8 | 387.8 | 208.4 | 169.5 |
+| 0.8 | 231.5 | 363.6 | 194.9 | 151.3 |
+| 0.9 | 221.5 | 353.0 | 187.9 | 142.7 |
+| 1.0 | 216.7 | 348.2 | 184.0 | 138.2 |
+| 1.08 | | 346.5 | | |
+| 1.1 | 214.4 | | 181.9 | 135.8 |
+| 1.2 | 213.5 | | 180.8 | 134.6 |
+| 1.32 | | | 180.4 | 134.0 |
+| Ratio, 0.6 V over VDD | 1.470 | 1.302 | 1.309 | 1.614 |
+
+The width still rises at every step as VPW falls. Every figure moved by less than
+10 ps, and the ratio at ss fell from 1.312 to 1.302. The sections below are for
+commit 0187b6a and were not run again.
+
 ## Launch of eight stages
 
     taskset -c 2-7 signoff sim signoff/pulse_corners.toml pulse_launch --corner CORNER --out build/pulse/launch_CORNER
