@@ -74,7 +74,7 @@ sizing: $(VENV)/installed
 
 # the kit's inverter and AND2, characterised as the library is, beside the Afkeep cells
 comparison: views
-	signoff extract signoff/afkeep.toml sg13g2_inv_1 sg13g2_and2_1
+	signoff extract signoff/afkeep.toml sg13g2_inv_1 sg13g2_and2_1 sg13g2_xor2_1
 	$(PYTHON) -m afkeep.char --kit --netlists $(BUILD)/extracted --out $(BUILD)/char --lib $(BUILD)/lib --corners tt,ss --jobs $(JOBS)
 	$(PYTHON) -m afkeep.studies.kitcompare --kit $(BUILD)/lib/kit_{corner}.lib --out doc/kit_comparison.rst
 

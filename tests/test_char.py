@@ -58,9 +58,18 @@ def test_function_of_unknown_pin_fails():
         logic.Cell("bad", ["A", "B"], {"Y": "A & C"})
 
 
-def test_binate_arc_fails():
-    with pytest.raises(logic.LogicError, match="A to Y is not unate"):
-        logic.Cell("xor", ["A", "B"], {"Y": "A ^ B"}).arcs()
+def test_binate_arc_has_one_arc_for_each_side_state():
+    arcs = logic.Cell("xor", ["A", "B"], {"Y": "A ^ B"}).arcs()
+    found = [(arc.related, arc.sense, arc.when) for arc in arcs]
+    assert found == [("A", "positive_unate", "!B"), ("A", "negative_unate", "B"),
+                     ("B", "positive_unate", "!A"), ("B", "negative_unate", "A")]
+
+
+def test_dual_rail_xor_moves_the_partner_with_its_pin():
+    cell = logic.Cell("xor2dr", ["A", "A_N", "B", "B_N"], {"Y": "A & B_N | A_N & B"}, {"A": "A_N", "B": "B_N"})
+    found = [(arc.related, arc.sense, arc.when) for arc in cell.arcs()]
+    assert ("A", "positive_unate", "!B&B_N") in found and ("A", "negative_unate", "B&!B_N") in found
+    assert ("A_N", "negative_unate", "!B&B_N") in found and ("A_N", "positive_unate", "B&!B_N") in found
 
 
 # tables

@@ -81,3 +81,56 @@ def test_input_without_capacitance_fails():
     text = library(arc("A", 0.1, 0.1), "").replace("capacitance : 0.003;", "")
     with pytest.raises(kitcompare.CompareError, match="x.lib: no capacitance"):
         kitcompare.figures(text, "sg13g2_and2_1", "x.lib")
+
+
+def kit_cell(cell, rise, pins, area=9.07):
+    text = library(arc("A", rise, rise / 2), "", cell=cell, inputs=pins)
+    return kitcompare.figures(text.replace("area : 9.07", f"area : {area}"), cell, "x.lib")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_two_kit_cells_together_either_way_round(order):
+    xor = kit_cell("sg13g2_xor2_1", 0.3, (("A", 0.004), ("B", 0.005)), area=14.5)
+    and2 = kit_cell("sg13g2_and2_1", 0.1, (("A", 0.002), ("B", 0.0015)), area=9.07)
+    parts = [xor, and2] if order == 0 else [and2, xor]
+    found = kitcompare.together(parts)
+    assert found["area"] == pytest.approx(23.57)
+    assert found["leakage"] == pytest.approx(0.2)
+    assert found["rise_0.004"] == pytest.approx(0.3)
+    assert found["fall_0.025"] == pytest.approx(0.3)
+    # A loads 4 + 2 fF and B 5 + 1.5 fF: B is the heavier pin once both cells are counted
+    assert found["capacitance"] == pytest.approx(0.0065)
+    assert found["energy"] == pytest.approx(0.006)
+
+
+def test_one_kit_cell_together_is_itself():
+    xor = kit_cell("sg13g2_xor2_1", 0.3, (("A", 0.004), ("B", 0.005)))
+    assert kitcompare.together([xor]) == xor
+
+
+def test_no_kit_cell_fails():
+    with pytest.raises(kitcompare.CompareError, match="no kit cell"):
+        kitcompare.together([])
+
+
+def test_report_has_one_table_for_each_pair(tmp_path):
+    cells = {"afkeep_inv_1": (("A", 0.002),), "afkeep_and2dr_1": (("A", 0.002), ("B", 0.003)),
+             "afkeep_xor2dr_1": (("A", 0.003), ("B", 0.004)), "afkeep_pg_1": (("A", 0.005), ("B", 0.006)),
+             "sg13g2_inv_1": (("A", 0.002),), "sg13g2_and2_1": (("A", 0.002), ("B", 0.002)),
+             "sg13g2_xor2_1": (("A", 0.004), ("B", 0.005))}
+    def text(names):
+        body = " ".join(library(arc("A", 0.1, 0.1), "", cell=name, inputs=cells[name])[len("library (x) { "):-2]
+                        for name in names)
+        return f"library (x) {{ {body} }}"
+    for corner in ("tt", "ss"):
+        (tmp_path / f"ours_{corner}.lib").write_text(text([name for name in cells if name.startswith("afkeep")]))
+        (tmp_path / f"kit_{corner}.lib").write_text(text([name for name in cells if name.startswith("sg13g2")]))
+    out = tmp_path / "table.rst"
+    assert kitcompare.main(["--ours", str(tmp_path / "ours_{corner}.lib"), "--kit", str(tmp_path / "kit_{corner}.lib"),
+                            "--out", str(out)]) == 0
+    written = out.read_text()
+    assert written.count(".. list-table::") == 4
+    assert "``afkeep_pg_1`` beside ``sg13g2_xor2_1`` + ``sg13g2_and2_1``" in written
+    # the pair's B: 5 fF in the XOR2 and 2 fF in the AND2
+    pg = written.split("``afkeep_pg_1`` beside")[1]
+    assert "     - 7.00" in pg.split("Input capacitance")[1].split("* -")[0]

@@ -28,6 +28,7 @@ LIMITS = ("signoff/afkeep.limits.toml", "signoff/hardening.limits.toml")
 KIT = {
     "sg13g2_inv_1": (["A"], {"Y": "!A"}, 5.4432),
     "sg13g2_and2_1": (["A", "B"], {"X": "A&B"}, 9.072),
+    "sg13g2_xor2_1": (["A", "B"], {"X": "A^B"}, 14.5152),
 }
 
 # the meaning of each bias pin of a pulse cell, as its Liberty pin states it

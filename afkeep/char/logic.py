@@ -175,13 +175,13 @@ class Cell:
                 if len(senses) == 1:
                     found.append(Arc(related, output, senses.pop(), sides))
                     continue
-                # a pin whose pair partner also decides the output, as A in a dual-rail XOR: one arc for each
-                # side state, with its own sense and condition
-                if not partner:
-                    raise LogicError(f"{self.name}: {related} to {output} is not unate")
+                # a pin whose sense depends on the other inputs, as A in an XOR (with its pair partner in a
+                # dual-rail one): one arc for each side state, with its own sense and condition
                 for side in sides:
-                    levels = dict(side, **{related: 0, partner: 1})
-                    high = dict(side, **{related: 1, partner: 0})
+                    levels = dict(side, **{related: 0})
+                    high = dict(side, **{related: 1})
+                    if partner:
+                        levels[partner], high[partner] = 1, 0
                     sense = "positive_unate" if evaluate(tree, high) else "negative_unate"
                     found.append(Arc(related, output, sense, [side], when(side)))
         return found
