@@ -96,8 +96,9 @@ def test_energy_takes_off_leakage_and_the_load_charge():
     sample = point(charge_1=-30e-15, leak_1=-1e-9)
     # 1.2 V * 30 fC, less 1.2 nW over 20 ns, less 10 fF * 1.44 V2
     expected = 36e-15 - 24e-18 - 14.4e-15
-    assert tables.energy(sample, "rise", 1, 10e-15, 1.2, 20e-9) == pytest.approx(expected)
-    assert tables.energy(sample, "fall", 1, 10e-15, 1.2, 20e-9) == pytest.approx(36e-15 - 24e-18)
+    assert tables.energy(sample, 1, 10e-15, 1.2, 20e-9) == pytest.approx(expected)
+    assert tables.energy(sample, 1, 0.0, 1.2, 20e-9) == pytest.approx(36e-15 - 24e-18)
+    assert tables.energy(sample, 1, 10e-15, 1.2, 20e-9, share=2) == pytest.approx(expected / 2)
 
 
 def test_negative_delay_fails():
@@ -302,10 +303,15 @@ def test_conditional_specify_path():
 
 def test_second_rail_of_an_xor_reuses_the_first_rails_run():
     xor = logic.Cell("xor", ["A", "A_N", "B", "B_N"], {"Y": "(A & B_N) | (A_N & B)"}, {"A": "A_N", "B": "B_N"})
-    found = characterise.mirrors(xor, xor.arcs())
-    assert found == {"A_N_Y_when_B0_B_N1": "A_Y_when_B0_B_N1", "A_N_Y_when_B1_B_N0": "A_Y_when_B1_B_N0",
-                     "B_N_Y_when_A0_A_N1": "B_Y_when_A0_A_N1", "B_N_Y_when_A1_A_N0": "B_Y_when_A1_A_N0"}
-    assert characterise.mirrors(DUAL, DUAL.arcs()) == {}
+    found = {characterise.event_name(key): [characterise.arc_name(arc) for arc in arcs]
+             for key, arcs in characterise.events(xor, xor.arcs()).items()}
+    assert found == {"A_B0_B_N1": ["A_Y_when_B0_B_N1", "A_N_Y_when_B0_B_N1"],
+                     "A_B1_B_N0": ["A_Y_when_B1_B_N0", "A_N_Y_when_B1_B_N0"],
+                     "B_A0_A_N1": ["B_Y_when_A0_A_N1", "B_N_Y_when_A0_A_N1"],
+                     "B_A1_A_N0": ["B_Y_when_A1_A_N0", "B_N_Y_when_A1_A_N0"]}
+    dual = {characterise.event_name(key): [arc.related for arc in arcs]
+            for key, arcs in characterise.events(DUAL, DUAL.arcs()).items()}
+    assert dual == {"A_B1_B_N0": ["A", "A_N"], "B_A1_A_N0": ["B", "B_N"]}
 
 
 def test_swapped_run_trades_edges_and_sources():
@@ -317,6 +323,194 @@ def test_swapped_run_trades_edges_and_sources():
     sources = (turned["pin_1"], turned["pin_2"], turned["partner_1"], turned["partner_2"])
     assert sources == (-6e-15, 5e-15, 4e-15, -3e-15)
     assert sorted(turned) == sorted(sim.FIELDS)
+
+
+# one run for each event
+
+XOR2 = logic.Cell("afkeep_xor2dr_1", ["A", "A_N", "B", "B_N"],
+                  {"Y": "A & B_N | A_N & B", "Y_N": "A & B | A_N & B_N"}, {"A": "A_N", "B": "B_N"})
+PG = logic.Cell("afkeep_pg_1", ["A", "A_N", "B", "B_N"],
+                {"G": "A & B", "G_N": "A_N | B_N", "P": "A & B_N | A_N & B", "P_N": "A & B | A_N & B_N"},
+                {"A": "A_N", "B": "B_N"})
+
+
+def test_each_event_of_a_two_output_xor_gives_four_arcs():
+    grouped = characterise.events(XOR2, XOR2.arcs())
+    assert len(XOR2.arcs()) == 16 and len(grouped) == 4
+    arcs = grouped["A", (("B", 0), ("B_N", 1))]
+    assert sorted((arc.related, arc.output, arc.sense) for arc in arcs) == [
+        ("A", "Y", "positive_unate"), ("A", "Y_N", "negative_unate"),
+        ("A_N", "Y", "negative_unate"), ("A_N", "Y_N", "positive_unate")]
+    assert characterise.moves(XOR2, ("A", (("B", 0), ("B_N", 1)))) == {"Y": "rise", "Y_N": "fall"}
+    assert characterise.moves(XOR2, ("A", (("B", 1), ("B_N", 0)))) == {"Y": "fall", "Y_N": "rise"}
+
+
+def test_pg_cell_needs_four_events():
+    grouped = characterise.events(PG, PG.arcs())
+    assert len(grouped) == 4
+    assert {arc.output for arc in grouped["A", (("B", 1), ("B_N", 0))]} == {"G", "G_N", "P", "P_N"}
+    assert {arc.output for arc in grouped["A", (("B", 0), ("B_N", 1))]} == {"P", "P_N"}
+    assert characterise.moves(PG, ("A", (("B", 1), ("B_N", 0)))) == {"G": "rise", "G_N": "fall", "P": "fall",
+                                                                    "P_N": "rise"}
+
+
+def edge_values(output, number):
+    """Made-up delays that tell the output and the edge apart: Y 100 and 200 ps, Y_N 300 and 400 ps."""
+    return {"Y": (100e-12, 200e-12), "Y_N": (300e-12, 400e-12)}.get(output, (150e-12, 250e-12))[number - 1]
+
+
+def fake_simulator(monkeypatch, decks, charge=(-30e-15, -20e-15), bend=None):
+    """Event decks that record their event, and logs with edge_values for every output that an event moves,
+    with the first edge of the output bend 50 ps later at the middle slew; the leakage run gives 1 nW in each
+    state."""
+    def event_deck(cell, pin, side, moves, corner, netlist, grid):
+        decks.append((pin, side, moves, list(grid)))
+        return ("event", list(grid), dict(moves))
+
+    def run(deck, folder):
+        if isinstance(deck, str):
+            return "".join(f"state {number} 1e-9\n" for number in range(deck.count("\nop\n")))
+        _, grid, moves = deck
+        lines = []
+        for number, (slew, _) in enumerate(grid):
+            lines.append(f"point {number} {charge[0]} {charge[1]} 0 0 -2e-15 2e-15 2e-15 -2e-15")
+            for output in moves:
+                first = edge_values(output, 1) + (50e-12 if output == bend and slew == characterise.SLEWS[2] else 0)
+                lines.append(f"edge {number} {output} {first} 5e-11 {edge_values(output, 2)} 6e-11")
+        return "\n".join(lines) + "\n"
+
+    monkeypatch.setattr(characterise.sim, "event_deck", event_deck)
+    monkeypatch.setattr(characterise.sim, "run", run)
+
+
+def made_arcs(cell, tmp_path, monkeypatch, decks, bend=None):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(f".subckt {cell.name} {' '.join(cell.inputs + list(cell.outputs))} VDD VSS\n.ends\n")
+    fake_simulator(monkeypatch, decks, bend=bend)
+    found, _, _ = characterise.simulate(cell, TT, netlist, tmp_path / "char", 1)
+    return {characterise.arc_name(arc): made for arc, made, _ in found}
+
+
+def test_two_output_event_gives_one_run_and_both_arcs(tmp_path, monkeypatch):
+    decks = []
+    made = made_arcs(XOR2, tmp_path, monkeypatch, decks)
+    assert len(decks) == 4 and len(made) == 16
+    pin, side, moves, grid = decks[0]
+    assert (pin, side, moves) == ("A", {"B": 0, "B_N": 1}, {"Y": "rise", "Y_N": "fall"})
+    assert len(grid) == len(characterise.SLEWS) * len(characterise.LOADS)
+    assert made["A_Y_when_B0_B_N1"].rise[0][0] == 100e-12 and made["A_Y_when_B0_B_N1"].fall[0][0] == 200e-12
+    assert made["A_Y_N_when_B0_B_N1"].fall[0][0] == 300e-12 and made["A_Y_N_when_B0_B_N1"].rise[0][0] == 400e-12
+
+
+def test_mirrored_arc_of_a_multi_output_run_swaps_its_edges(tmp_path, monkeypatch):
+    decks = []
+    made = made_arcs(DUAL, tmp_path, monkeypatch, decks)
+    assert [(pin, side) for pin, side, _, _ in decks] == [("A", {"B": 1, "B_N": 0}), ("B", {"A": 1, "A_N": 0})]
+    # A rising gives Y 100 ps up and Y_N 300 ps down; A_N rising is the event's second edge, Y_N 400 ps up
+    assert made["A_Y"].rise[0][0] == 100e-12 and made["A_Y"].fall[0][0] == 200e-12
+    assert made["A_N_Y_N"].rise[0][0] == 400e-12 and made["A_N_Y_N"].fall[0][0] == 300e-12
+
+
+def test_refined_points_of_one_arc_are_run_once_for_its_event(tmp_path, monkeypatch):
+    decks = []
+    made = made_arcs(DUAL, tmp_path, monkeypatch, decks, bend="Y")
+    assert [(pin, len(grid)) for pin, _, _, grid in decks] == [("A", 25), ("B", 25), ("A", 10), ("B", 10)]
+    added = sorted(set(made["A_Y"].slews) - set(characterise.SLEWS))
+    assert len(added) == 2 and sorted({slew for slew, _ in decks[2][3]}) == added
+    assert made["A_N_Y_N"].slews == characterise.SLEWS
+
+
+def test_energy_is_shared_between_two_arcs_of_one_pin(tmp_path, monkeypatch):
+    made = made_arcs(XOR2, tmp_path, monkeypatch, [])
+    load = characterise.LOADS[2]
+    # 1.2 V * 30 fC on A's rise, less Y's load rising, in two halves for A to Y and A to Y_N
+    half = (36e-15 - load * 1.44) / 2
+    assert made["A_Y_when_B0_B_N1"].rise_energy[0][2] == pytest.approx(half)
+    assert made["A_Y_N_when_B0_B_N1"].fall_energy[0][2] == pytest.approx(half)
+    # A_N rising is the event's second edge, 1.2 V * 20 fC less Y_N's load, shared by A_N's two arcs
+    assert made["A_N_Y_N_when_B0_B_N1"].rise_energy[0][2] == pytest.approx((24e-15 - load * 1.44) / 2)
+
+
+def test_energy_is_not_shared_between_arcs_of_different_pins(tmp_path, monkeypatch):
+    made = made_arcs(DUAL, tmp_path, monkeypatch, [])
+    load = characterise.LOADS[2]
+    assert made["A_Y"].rise_energy[0][2] == pytest.approx(36e-15 - load * 1.44)
+    assert made["A_N_Y_N"].rise_energy[0][2] == pytest.approx(24e-15 - load * 1.44)
+    share = characterise.sharing(DUAL, DUAL.arcs(), DUAL.arcs()[0], DUAL.arcs()[0].sides[0])
+    assert share == tables.Sharing((1, 1), 1)
+
+
+def test_sharing_of_an_xor_counts_both_rising_loads():
+    arcs = XOR2.arcs()
+    first = next(arc for arc in arcs if characterise.arc_name(arc) == "A_Y_when_B0_B_N1")
+    assert characterise.sharing(XOR2, arcs, first, first.sides[0]) == tables.Sharing((1, 1), 2)
+    inverter = logic.Cell("inv", ["A"], {"Y": "!A"})
+    (arc,) = inverter.arcs()
+    assert characterise.sharing(inverter, [arc], arc, {}) == tables.alone("negative_unate") == tables.Sharing((0, 1))
+
+
+def test_sharing_for_each_side_state_must_match_the_runs():
+    run = {(0.02e-9, 1e-15): point()}
+    with pytest.raises(tables.TableError, match="2 side states and 1 sharings"):
+        tables.build("positive_unate", [run, run], [0.02e-9], [1e-15], 1.2, 20e-9, [tables.Sharing((1, 0))])
+
+
+def event_log(outputs=("Y", "Y_N"), skip=None):
+    lines = []
+    for number in range(2):
+        lines.append(f"point {number} -3e-14 -2e-14 0 0 -2e-15 2e-15 2e-15 -2e-15")
+        for output in outputs:
+            if (number, output) != skip:
+                lines.append(f"edge {number} {output} 1e-10 5e-11 2e-10 6e-11")
+    return "\n".join(lines) + "\n"
+
+
+GRID = [(1e-11, 1e-15), (1e-11, 4e-15)]
+
+
+def test_event_log_is_read_for_every_output():
+    run = sim.events(event_log(), "x/run.log", GRID, ["Y", "Y_N"])
+    assert run[GRID[1]]["delay_2 Y_N"] == 2e-10 and run[GRID[1]]["charge_1"] == -3e-14
+    assert characterise.view(run, "Y_N")[GRID[0]]["delay_1"] == 1e-10
+
+
+def test_event_log_missing_one_outputs_point_fails():
+    with pytest.raises(sim.SimulationError, match="x/run.log: no result for Y_N at 1 grid points"):
+        sim.events(event_log(skip=(1, "Y_N")), "x/run.log", GRID, ["Y", "Y_N"])
+
+
+def test_event_log_missing_one_outputs_measure_fails():
+    log = event_log().replace("edge 1 Y_N 1e-10 5e-11 2e-10 6e-11", "edge 1 Y_N 1e-10 5e-11 2e-10")
+    with pytest.raises(sim.SimulationError, match="x/run.log: Y_N lacks a measure at point 1"):
+        sim.events(log, "x/run.log", GRID, ["Y", "Y_N"])
+
+
+def test_failed_measure_of_one_output_names_it():
+    log = " meas tran slew_2_y_n trig v(y_n) val=0.24 td=6e-09 rise=1 targ v(y_n) val=0.96 failed!\n" + event_log()
+    with pytest.raises(sim.SimulationError, match="x/run.log: a measurement of Y_N failed"):
+        sim.events(log, "x/run.log", GRID, ["Y", "Y_N"])
+
+
+@pytest.mark.parametrize("line, message", [("edge 0 Y_N 1e-10 5e-11 2e-10 6e-11q", "cannot read"),
+                                           ("edge 0 Z 1e-10 5e-11 2e-10 6e-11", "cannot read"),
+                                           ("point 0 -3e-14 -2e-14 0 0", "cannot read"),
+                                           ("edge 7 Y 1e-10 5e-11 2e-10 6e-11", "point 7 is not on the grid")])
+def test_garbled_event_line_fails(line, message):
+    with pytest.raises(sim.SimulationError, match=message):
+        sim.events(event_log() + line + "\n", "x/run.log", GRID, ["Y", "Y_N"])
+
+
+def test_event_deck_loads_every_output_and_measures_those_that_move(tmp_path):
+    netlist = tmp_path / "and2.spice"
+    netlist.write_text(".subckt afkeep_and2dr_1 A A_N B B_N Y Y_N VDD VSS\n.ends\n")
+    deck = sim.event_deck(DUAL, "A", {"B": 1, "B_N": 0}, {"Y": "rise"}, TT, netlist, [(60e-12, 4e-15)])
+    turn = sim.START + sim.EVENT_WINDOW
+    assert "cload_y y 0 {load}" in deck and "cload_y_n y_n 0 {load}" in deck
+    assert f"vpartner a_n 0 pwl(0 1.2 1e-09 1.2 {{1e-09+ramp}} 0 {turn:g} 0 {{{turn:g}+ramp}} 1.2)" in deck
+    assert f"meas tran out_2_y when v(y)=0.6 td={turn:g} fall=1" in deck
+    assert "v(y_n)" not in deck.split(".control")[1]
+    assert f"tran 1p {turn + sim.EVENT_WINDOW:g} 0 2e-12" in deck
+    assert "echo edge 0 Y $&delay_1_y $&slew_1_y $&delay_2_y $&slew_2_y" in deck
 
 
 # templates and limits

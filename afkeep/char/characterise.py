@@ -34,9 +34,6 @@ KIT = {
 # the meaning of each bias pin of a pulse cell, as its Liberty pin states it
 BIAS = {"VPW": "analog bias of the pulse width, 0.6 V to VDD, not a logic input"}
 
-# fields of a pulse cell's point that come from its run with the bias at 0 V
-EDGE_FIELDS = ("delay_1", "slew_1", "delay_2", "slew_2")
-
 # A falls this long after the end of its rise in that run, because even with the bias at 0 V the feedback
 # node of afkeep_pulse_1 leaks down at fs and ends the pulse on its own about 4 ns after A rises
 PULSE_HOLD = 1.5e-9
@@ -112,17 +109,56 @@ def arc_name(arc):
     return f"{arc.related}_{arc.output}" + (f"_when_{condition}" if condition else "")
 
 
-def mirrors(cell, arcs):
-    """{arc name: arc name} of each arc from a pair's second rail whose run is that of the arc from the first
-    rail into the same output in the same side state, with its two edges swapped."""
+def first_rail(cell, pin):
+    """The pin that an event drives up: the first rail of the pin's pair, or the pin itself."""
+    return cell.partner(pin) if pin in cell.pairs.values() else pin
+
+
+def event(cell, arc, side):
+    """The event that gives an arc in one of its side states: the pin that it drives up and the side state's
+    items."""
+    return first_rail(cell, arc.related), tuple(side.items())
+
+
+def events(cell, arcs):
+    """{event: [arc]}: the arcs that each event gives. An event drives the first rail of a pair, or an unpaired
+    pin, up and back down in one side state; an arc from a pair's second rail is its first rail's event seen
+    from the other side (mirrored)."""
     found = {}
     for arc in arcs:
-        if arc.related in cell.pairs.values():
-            for other in arcs:
-                if (other.related == cell.partner(arc.related) and other.output == arc.output
-                        and other.sides == arc.sides and other.sense != arc.sense):
-                    found[arc_name(arc)] = arc_name(other)
+        for side in arc.sides:
+            found.setdefault(event(cell, arc, side), []).append(arc)
     return found
+
+
+def event_name(key):
+    pin, side = key
+    return "_".join([pin, *(f"{name}{value}" for name, value in side)])
+
+
+def moves(cell, key):
+    """{output: its edge after the event's rise} of each output that the event switches."""
+    pin, side = key
+    before, after = dict(side, **{pin: 0}), dict(side, **{pin: 1})
+    partner = cell.partner(pin)
+    if partner:
+        before[partner], after[partner] = 1, 0
+    found = {}
+    for output, tree in cell.trees.items():
+        low, high = logic.evaluate(tree, before), logic.evaluate(tree, after)
+        if low != high:
+            found[output] = "rise" if high else "fall"
+    return found
+
+
+def mirrored(cell, arc):
+    return arc.related != first_rail(cell, arc.related)
+
+
+def view(run, output):
+    """An event run as one output's arc sees it: that output's delays and slews with the shared charges."""
+    return {point: {name: values[name if name in sim.SHARED_FIELDS else f"{name} {output}"] for name in sim.FIELDS}
+            for point, values in run.items()}
 
 
 def swapped(run):
@@ -136,42 +172,61 @@ def swapped(run):
     return turned
 
 
-def simulate(cell, corner, netlist, out, jobs):
-    """Grid runs of every arc and side state, then one more round on the points added where a delay bends;
-    returns [(arc, Tables, runs)], the leakage of each legal state and that of the spacer of a dual-rail cell."""
-    arcs = cell.arcs()
-    mirrored = mirrors(cell, arcs)
-    simulated = [arc for arc in arcs if arc_name(arc) not in mirrored]
+def sharing(cell, arcs, arc, side):
+    """How an arc shares the edges of its event. The energy of an edge is what the supply gives over the edge's
+    window, less the settled leakage and the charge of every load that rises in that edge, divided evenly
+    among the arcs of the same related pin that the edge switches; an arc from a second rail sees the edges
+    swapped."""
+    key = event(cell, arc, side)
+    edges = moves(cell, key).values()
+    rising = (sum(edge == "rise" for edge in edges), sum(edge == "fall" for edge in edges))
+    if mirrored(cell, arc):
+        rising = rising[::-1]
+    return tables.Sharing(rising, sum(other.related == arc.related for other in events(cell, arcs)[key]))
 
-    def grid(arc, side, number, points, round_):
-        folder = Path(out, corner["name"], cell.name, f"{arc_name(arc)}_{number}_{round_}")
-        deck = sim.arc_deck(cell, arc, side, corner, netlist, points)
-        return sim.points(sim.run(deck, folder), folder / "run.log", points)
+
+def simulate(cell, corner, netlist, out, jobs):
+    """One run for each event over the grid of every arc that it gives, then one more round on the points
+    added where an arc's delay bends; returns [(arc, Tables, runs)], the leakage of each legal state and that
+    of the spacer of a dual-rail cell."""
+    arcs = cell.arcs()
+    grouped = events(cell, arcs)
+
+    def grid(key, points, round_):
+        folder = Path(out, corner["name"], cell.name, f"{event_name(key)}_{round_}")
+        switched = moves(cell, key)
+        deck = sim.event_deck(cell, key[0], dict(key[1]), switched, corner, netlist, points)
+        return sim.events(sim.run(deck, folder), folder / "run.log", points, list(switched))
+
+    def side_runs(arc):
+        found = []
+        for side in arc.sides:
+            run = view(runs[event(cell, arc, side)], arc.output)
+            found.append(swapped(run) if mirrored(cell, arc) else run)
+        return found
 
     indexes = {arc_name(arc): (list(SLEWS), list(LOADS)) for arc in arcs}
-    runs = {(arc_name(arc), number): {} for arc in arcs for number in range(len(arc.sides))}
+    runs = {key: {} for key in grouped}
     made = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         for round_ in (0, 1):
             futures = {}
-            for arc in simulated:
-                slews, loads = indexes[arc_name(arc)]
-                for number, side in enumerate(arc.sides):
-                    wanted = [(slew, load) for slew in slews for load in loads
-                              if (slew, load) not in runs[arc_name(arc), number]]
-                    if wanted:
-                        futures[arc_name(arc), number] = pool.submit(grid, arc, side, number, wanted, round_)
+            for key, members in grouped.items():
+                wanted = []
+                for arc in members:
+                    slews, loads = indexes[arc_name(arc)]
+                    wanted += [(slew, load) for slew in slews for load in loads
+                               if (slew, load) not in runs[key] and (slew, load) not in wanted]
+                if wanted:
+                    futures[key] = pool.submit(grid, key, wanted, round_)
             for key, future in futures.items():
                 runs[key].update(future.result())
-            for name, source in mirrored.items():
-                indexes[name] = indexes[source]
-                for number in range(len(next(arc for arc in arcs if arc_name(arc) == name).sides)):
-                    runs[name, number] = swapped(runs[source, number])
             for arc in arcs:
                 name = arc_name(arc)
-                found = [runs[name, number] for number in range(len(arc.sides))]
-                made[name] = tables.build(arc.sense, found, *indexes[name], corner["vdd"], sim.WINDOW)
-                if round_ == 0 and name not in mirrored:
+                shares = [sharing(cell, arcs, arc, side) for side in arc.sides]
+                made[name] = tables.build(arc.sense, side_runs(arc), *indexes[name], corner["vdd"],
+                                          sim.EVENT_WINDOW, shares)
+                if round_ == 0:
                     extra_slews, extra_loads = tables.refine(made[name])
                     indexes[name] = (sorted(set(indexes[name][0]) | set(extra_slews)),
                                      sorted(set(indexes[name][1]) | set(extra_loads)))
@@ -181,14 +236,13 @@ def simulate(cell, corner, netlist, out, jobs):
     powers = sim.states(log, folder / "run.log", len(held))
     leakage = [(logic.when(levels), powers[number]) for number, levels in enumerate(held)]
     spacer = leakage.pop() if cell.pairs else None
-    return [(arc, made[arc_name(arc)], [runs[arc_name(arc), number] for number in range(len(arc.sides))])
-            for arc in arcs], leakage, spacer
+    return [(arc, made[arc_name(arc)], side_runs(arc)) for arc in arcs], leakage, spacer
 
 
 def merged(held, working):
     """A point of a pulse cell: its edges from the run with the bias at 0 V, its charges from the run at the
     working bias."""
-    return {name: (held if name in EDGE_FIELDS else working)[name] for name in sim.FIELDS}
+    return {name: (held if name in sim.EDGE_FIELDS else working)[name] for name in sim.FIELDS}
 
 
 def simulate_pulse(cell, bias, corner, netlist, out, jobs):

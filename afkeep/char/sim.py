@@ -6,21 +6,29 @@ import re
 import subprocess
 from pathlib import Path
 
+from . import logic
+
 SPICE_FOLDER = "ihp-sg13g2/libs.tech/ngspice"
 
 # measurement thresholds, as shares of the swing
 DELAY = 0.5
 SLEW = (0.2, 0.8)
 
-# each edge has this long to settle before the next, and leakage is taken over the last nanosecond; the
-# step is held to 2 ps because a 10 ps step put the 20 to 80 % time of the fastest edges 15 % high
+# each edge has a window to settle before the next, and leakage is taken over its last nanosecond. The
+# keeper-limited fall of Y after A in afkeep_and2dr_1 keeps slowing with the time since A rose (at ss its slew
+# is 1.1 % shorter after 5 ns than after 8 ns), so an event keeps 7 ns, 0.3 % off. The pulse generator's runs
+# and bias ramps keep 8 ns, because 7 ns saved them no time.
 START = 1e-9
+EVENT_WINDOW = 7e-9
 WINDOW = 8e-9
 TAIL = 1e-9
+
+# held to 2 ps because a 10 ps step put the 20 to 80 % time of the fastest edges 15 % high
 STEP = 2e-12
 
-FIELDS = ("delay_1", "slew_1", "delay_2", "slew_2", "charge_1", "charge_2", "leak_1", "leak_2",
-          "pin_1", "pin_2", "partner_1", "partner_2")
+EDGE_FIELDS = ("delay_1", "slew_1", "delay_2", "slew_2")
+SHARED_FIELDS = ("charge_1", "charge_2", "leak_1", "leak_2", "pin_1", "pin_2", "partner_1", "partner_2")
+FIELDS = EDGE_FIELDS + SHARED_FIELDS
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -133,20 +141,76 @@ def arc_deck(cell, arc, side, corner, netlist, grid, timed=True, hold=None):
             ]
         else:
             control += [f"let {name} = 0" for name in ("delay_1", "delay_2", "slew_1", "slew_2")]
-        control += [
-            f"meas tran charge_1 integ i(vvdd) from={START:g} to={middle:g}",
-            f"meas tran charge_2 integ i(vvdd) from={middle:g} to={end:g}",
-            f"meas tran leak_1 avg i(vvdd) from={middle - TAIL:g} to={middle:g}",
-            f"meas tran leak_2 avg i(vvdd) from={end - TAIL:g} to={end:g}",
-            f"meas tran pin_1 integ i(vpin) from={START:g} to={middle:g}",
-            f"meas tran pin_2 integ i(vpin) from={middle:g} to={end:g}",
-        ]
-        if partner:
-            control += [f"meas tran partner_1 integ i(vpartner) from={START:g} to={middle:g}",
-                        f"meas tran partner_2 integ i(vpartner) from={middle:g} to={end:g}"]
-        else:
-            control += ["let partner_1 = 0", "let partner_2 = 0"]
+        control += charges(middle, end, partner)
         control += [f"echo point {number} " + " ".join(f"$&{name}" for name in FIELDS), "destroy all"]
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def charges(middle, end, partner):
+    """Measures of the supply's charge and settled current and of each input source's charge, for both edges."""
+    found = [
+        f"meas tran charge_1 integ i(vvdd) from={START:g} to={middle:g}",
+        f"meas tran charge_2 integ i(vvdd) from={middle:g} to={end:g}",
+        f"meas tran leak_1 avg i(vvdd) from={middle - TAIL:g} to={middle:g}",
+        f"meas tran leak_2 avg i(vvdd) from={end - TAIL:g} to={end:g}",
+        f"meas tran pin_1 integ i(vpin) from={START:g} to={middle:g}",
+        f"meas tran pin_2 integ i(vpin) from={middle:g} to={end:g}",
+    ]
+    if partner:
+        return found + [f"meas tran partner_1 integ i(vpartner) from={START:g} to={middle:g}",
+                        f"meas tran partner_2 integ i(vpartner) from={middle:g} to={end:g}"]
+    return found + ["let partner_1 = 0", "let partner_2 = 0"]
+
+
+def suffix(output):
+    return output.lower()
+
+
+def event_deck(cell, pin, side, moves, corner, netlist, grid):
+    """One ngspice run over the (slew, load) points of one event: pin rises at START with its partner falling,
+    both turn back one EVENT_WINDOW later, the side pins hold their levels and every output carries the point's load.
+    moves gives each output that the event switches and its edge after the rise; each of them has its delay
+    and slew printed on an edge line, and the charges that they share on a point line."""
+    vdd = corner["vdd"]
+    order = ports(netlist, cell.name)
+    partner = cell.partner(pin)
+    turn = START + EVENT_WINDOW
+    rise = f"pwl(0 0 {START:g} 0 {{{START:g}+ramp}} {vdd} {turn:g} {vdd} {{{turn:g}+ramp}} 0)"
+    fall = f"pwl(0 {vdd} {START:g} {vdd} {{{START:g}+ramp}} 0 {turn:g} 0 {{{turn:g}+ramp}} {vdd})"
+    condition = f" when {logic.when(side)}" if side else ""
+    lines = [f"* afkeep.char: {cell.name} {pin} rising{condition} at {corner['name']}", header(corner),
+             f".param ramp={ramp(grid[0][0]):g} load={grid[0][1]:g}", f'.include "{netlist}"',
+             instance(cell.name, order), f"vvdd vdd 0 {vdd}", "vvss vss 0 0", f"vpin {pin.lower()} 0 {rise}"]
+    if partner:
+        lines.append(f"vpartner {partner.lower()} 0 {fall}")
+    for name, value in side.items():
+        lines.append(f"vside_{name.lower()} {name.lower()} 0 {vdd if value else 0}")
+    lines += [f"cload_{suffix(output)} {output.lower()} 0 {{load}}" for output in cell.outputs]
+
+    half, low, high = DELAY * vdd, SLEW[0] * vdd, SLEW[1] * vdd
+    end = turn + EVENT_WINDOW
+    control = [".control"]
+    for number, (slew_value, load) in enumerate(grid):
+        control += [f"alterparam ramp = {ramp(slew_value):g}", f"alterparam load = {load:g}", "reset",
+                    f"tran 1p {end:g} 0 {STEP:g}",
+                    f"meas tran in_1 when v({pin.lower()})={half:g} rise=1",
+                    f"meas tran in_2 when v({pin.lower()})={half:g} fall=1"]
+        for output, first in moves.items():
+            second = "fall" if first == "rise" else "rise"
+            name, out = suffix(output), f"v({output.lower()})"
+            for edge_number, edge, after in ((1, first, START), (2, second, turn)):
+                start, stop = (low, high) if edge == "rise" else (high, low)
+                control += [f"meas tran out_{edge_number}_{name} when {out}={half:g} td={after:g} {edge}=1",
+                            f"meas tran slew_{edge_number}_{name} trig {out} val={start:g} td={after:g} {edge}=1 "
+                            f"targ {out} val={stop:g} td={after:g} {edge}=1",
+                            f"let delay_{edge_number}_{name} = out_{edge_number}_{name} - in_{edge_number}"]
+        control += charges(turn, end, partner)
+        control.append(f"echo point {number} " + " ".join(f"$&{field}" for field in SHARED_FIELDS))
+        for output in moves:
+            control.append(f"echo edge {number} {output} "
+                           + " ".join(f"$&{field}_{suffix(output)}" for field in EDGE_FIELDS))
+        control.append("destroy all")
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
@@ -217,10 +281,14 @@ def run(deck, folder):
     return log
 
 
-def failed(log, source):
+def failed(log, source, names=None):
+    """Stop on a failed measure, naming the output that names (measure: output) gives for it."""
     for line in log.splitlines():
         if "failed" in line.lower() and "meas" in line.lower():
-            raise SimulationError(f"{source}: a measurement failed: {line.strip()}")
+            measure = re.search(r"\bmeas\s+tran\s+(\w+)", line, re.I)
+            output = (names or {}).get(measure.group(1).lower()) if measure else None
+            what = f"a measurement of {output}" if output else "a measurement"
+            raise SimulationError(f"{source}: {what} failed: {line.strip()}")
 
 
 def points(log, source, grid):
@@ -231,12 +299,9 @@ def points(log, source, grid):
         if not line.startswith("point"):
             continue
         words = line.split()
-        if (len(words) != 2 + len(FIELDS) or not re.fullmatch(r"\d+", words[1])
-                or not all(re.fullmatch(NUMBER, word) for word in words[2:])):
+        if len(words) < 2 or not re.fullmatch(r"\d+", words[1]):
             raise SimulationError(f"{source}: cannot read {line.strip()!r}")
-        values = dict(zip(FIELDS, (float(word) for word in words[2:])))
-        if not all(math.isfinite(value) for value in values.values()):
-            raise SimulationError(f"{source}: a figure is not finite in {line.strip()!r}")
+        values = figures(words[2:], FIELDS, line, source)
         if int(words[1]) >= len(grid):
             raise SimulationError(f"{source}: point {words[1]} is not on the grid")
         found[grid[int(words[1])]] = values
@@ -245,6 +310,53 @@ def points(log, source, grid):
         raise SimulationError(f"{source}: no result for {len(missing)} grid points, first slew {missing[0][0]:g} s "
                               f"and load {missing[0][1]:g} F")
     return found
+
+
+def events(log, source, grid, outputs):
+    """{(slew, load): {field: value}} from an event run, with the shared fields under their names and each
+    output's delays and slews as "delay_1 Y" and so on; every output must have every point."""
+    failed(log, source, {f"{kind}_{number}_{suffix(output)}": output
+                         for output in outputs for kind in ("out", "slew") for number in (1, 2)})
+    shared = {}
+    edges = {output: {} for output in outputs}
+    for line in log.splitlines():
+        words = line.split()
+        if not words or words[0] not in ("point", "edge"):
+            continue
+        if len(words) < 2 or not re.fullmatch(r"\d+", words[1]):
+            raise SimulationError(f"{source}: cannot read {line.strip()!r}")
+        number = int(words[1])
+        if number >= len(grid):
+            raise SimulationError(f"{source}: point {number} is not on the grid")
+        if words[0] == "point":
+            shared[grid[number]] = figures(words[2:], SHARED_FIELDS, line, source)
+            continue
+        if len(words) < 3 or words[2] not in edges:
+            raise SimulationError(f"{source}: cannot read {line.strip()!r}")
+        output = words[2]
+        if len(words) != 3 + len(EDGE_FIELDS):
+            raise SimulationError(f"{source}: {output} lacks a measure at point {number}: {line.strip()!r}")
+        edges[output][grid[number]] = figures(words[3:], EDGE_FIELDS, line, source)
+    for name, found in [("the shared charges", shared), *edges.items()]:
+        missing = [point for point in grid if point not in found]
+        if missing:
+            raise SimulationError(f"{source}: no result for {name} at {len(missing)} grid points, first slew "
+                                  f"{missing[0][0]:g} s and load {missing[0][1]:g} F")
+    run = {}
+    for point in grid:
+        run[point] = dict(shared[point])
+        for output in outputs:
+            run[point].update({f"{field} {output}": value for field, value in edges[output][point].items()})
+    return run
+
+
+def figures(words, fields, line, source):
+    if len(words) != len(fields) or not all(re.fullmatch(NUMBER, word) for word in words):
+        raise SimulationError(f"{source}: cannot read {line.strip()!r}")
+    values = dict(zip(fields, (float(word) for word in words)))
+    if not all(math.isfinite(value) for value in values.values()):
+        raise SimulationError(f"{source}: a figure is not finite in {line.strip()!r}")
+    return values
 
 
 def bias_charges(log, source, count):

@@ -31,18 +31,35 @@ def edges(sense):
     return ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
 
 
-def energy(point, edge, number, load, vdd, window):
-    """Energy of one output edge from the supply, less its settled leakage and, on a rising output, the charge
-    that the supply puts on the load."""
+def energy(point, number, risen, vdd, window, share=1):
+    """Energy of one edge from the supply, less its settled leakage and the charge that the supply puts on the
+    loads that rise in it (risen, their capacitance), divided among share arcs."""
     drawn = -vdd * point[f"charge_{number}"] + vdd * point[f"leak_{number}"] * window
-    return drawn - load * vdd * vdd if edge == "rise" else drawn
+    return (drawn - risen * vdd * vdd) / share
 
 
-def build(sense, runs, slews, loads, vdd, window):
-    """runs holds one {(i, j): point} for each side state; each edge takes, at every point, the side state
-    with the longest delay, and its slew and energy with it."""
+@dataclass(frozen=True)
+class Sharing:
+    """The loaded outputs that rise in edges 1 and 2 of a run, and the arcs of the related pin among which its
+    energy is divided."""
+    rising: tuple
+    arcs: int = 1
+
+
+def alone(sense):
+    """The sharing of a run that loads and switches only the arc's own output."""
+    return Sharing(tuple(int(edge == "rise") for edge in edges(sense)))
+
+
+def build(sense, runs, slews, loads, vdd, window, sharing=None):
+    """runs holds one {(i, j): point} for each side state, and sharing one Sharing for each (by default the
+    arc's output alone); each edge takes, at every point, the side state with the longest delay, and its slew
+    and energy with it."""
     if not runs:
         raise TableError("no side state was simulated")
+    sharing = sharing or [alone(sense)] * len(runs)
+    if len(sharing) != len(runs):
+        raise TableError(f"{len(runs)} side states and {len(sharing)} sharings")
     tables = Tables(list(slews), list(loads))
     for number, edge in enumerate(edges(sense), start=1):
         delays, slews_out, energies, chosen = [], [], [], []
@@ -64,7 +81,9 @@ def build(sense, runs, slews, loads, vdd, window):
                                      f"and does not settle within half of the {window:g} s window")
                 row_delay.append(delay)
                 row_slew.append(point[f"slew_{number}"])
-                row_energy.append(energy(point, edge, number, load, vdd, window))
+                shared = sharing[side]
+                row_energy.append(energy(point, number, shared.rising[number - 1] * load, vdd, window,
+                                         shared.arcs))
                 row_side.append(side)
             delays.append(row_delay)
             slews_out.append(row_slew)
