@@ -29,33 +29,89 @@ are read from the limits files of ``signoff/afkeep.toml`` and
    * - Units
      - 1 ns, 1 pF, 1 V, 1 pJ of internal energy, 1 nW of leakage
    * - Simulation
-     - 8 ns for each edge, time step at most 2 ps, one thread for each ngspice run
+     - 7 ns for each edge (8 ns for the pulse generator), time step at most 2 ps, one
+       thread for each ngspice run
 
 Arcs and side states follow from each output's function. For every input in the
 function, every legal state of the other inputs under which that input decides the
 output is a side state. The rails of a dual-rail pair switch together, so the second
 rail of a pair is driven opposite to its first, and a state where both rails of a
-pair are high or low is never used. One ngspice process sweeps the whole grid of one
-arc in one side state in its own control loop, with the related pin rising at 1 ns
-and falling 8 ns later, so each point gives both output edges. The runs are spread
-over ``--jobs`` workers (two in CI), each in a run folder of its own under
-``build/char``. At every grid point a table takes the side state with the longest
-delay, and its slew and energy with it.
+pair are high or low is never used.
+
+The arcs are simulated by event and not by output. An event drives the first rail of
+a pair, or an unpaired input, up at 1 ns with its partner falling, in one side state,
+and turns both back 7 ns later, so each point gives two edges of every output that
+the event switches. Every output carries the point's load, as in signoff's ``arcs``
+check, and the delay and slew of each output that moves are measured. The arcs from
+the driven pin in that side state take their tables from their own outputs, and the
+arcs from its partner take the same run with its two edges swapped. The rise of A
+with B high in ``afkeep_and2dr_1`` therefore gives A to Y and A_N to Y_N, and the rise
+of A with B low in ``afkeep_xor2dr_1`` gives the four arcs from A and A_N into Y and
+Y_N.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arcs
+     - Events at each corner
+   * - ``afkeep_inv_1``
+     - 1
+     - 1
+   * - ``afkeep_and2dr_1``
+     - 4
+     - 2
+   * - ``afkeep_xor2dr_1``
+     - 16
+     - 4
+   * - ``afkeep_pg_1``
+     - 20
+     - 4
+
+One ngspice process sweeps the whole grid of one event in its own control loop. The
+runs are spread over ``--jobs`` workers (two in CI), each in a run folder of its own
+under ``build/char``. At every grid point a table takes the side state with the
+longest delay, and its slew and energy with it.
 
 Where a delay lies more than 5 % or 2 ps off the line through its two neighbours, in
 either direction of the grid, the midpoints on both sides are added to that index,
-at most two to each index of an arc, and only the new points are simulated. In the
+at most two to each index of an arc. Only the new points are simulated, in one more
+run of each event over the points that its arcs added. In the
 tt Liberty of the present cells the slew index of ``afkeep_inv_1`` gained 0.04 and
 0.105 ns, and that of the arcs of ``afkeep_and2dr_1`` 0.275 and 0.7 ns.
 
-The internal energy of an edge is the energy drawn from VDD over its 8 ns, less the
-settled leakage over the same time and, for a rising output, less the load's CV2.
+The internal energy of an edge is the energy drawn from VDD over its 7 ns, less the
+settled leakage over the same time and less the CV2 of every output load that rises
+in that edge. The edge's energy is divided evenly among the arcs of the related pin
+that it switches. A in ``afkeep_xor2dr_1`` gives half of its rise with B low to A to
+Y and half to A to Y_N, while A in ``afkeep_and2dr_1`` has only its arc into Y, which
+keeps the whole edge. The arcs of the partner rail divide the swapped edges among
+themselves in the same way.
 The capacitance of an input is the charge that its source gives over a ramp of 60 ps
 with a 1 fF load, over the swing, for each edge, as the largest over the arcs that
 move it. The second rail of a pair is measured in the same runs. Leakage is the
 power that all sources give at the operating point of each legal input state, and
 ``cell_leakage_power`` is the mean of the states. Tap and fill cells carry their area
 only.
+
+The window of 7 ns is set by the keeper-limited fall of Y after A in
+``afkeep_and2dr_1`` and not by the length of the edges. The longest delay plus slew
+in the libraries is 1.73 ns (the fall of Y_N after A_N at ss, 1 ns and 0.06 pF), so
+5 ns would hold every edge and the nanosecond of leakage after it. The fall of Y
+after A, however, keeps slowing with the time since A rose, because the supply
+current of the cell has not settled to its leakage even after 20 ns. At ss, 0.06 ns
+and 0.01 pF its slew is 155.2 ps after 5 ns, 156.4 ps after 7 ns, 156.9 ps after
+8 ns and 160.0 ps after 20 ns. Against the libraries made with 8 ns, a 5 ns window
+moved 75 of its slews at the three corners by more than 0.5 % and 0.5 ps, by up to
+1.09 % (1.71 ps at ss). With 7 ns the largest change of a delay is 0.08 % (0.65 ps),
+of a slew 0.30 % (0.48 ps) and of an energy or a capacitance 0.16 %. Leakage comes
+from operating points and does not change. The pulse generator keeps 8 ns, because
+7 ns saved its runs no time.
+
+The figures come from ``python -m afkeep.char --corners tt,ss,fs --jobs 2`` with the
+characteriser of commit 220f8ef and ``EVENT_WINDOW`` in ``afkeep/char/sim.py`` set to
+5, 7 and 8 ns, and from event decks of that commit for the rise of A with B high at
+a single point and windows of 4 to 20 ns.
 
 A dual-rail cell also carries the spacer, every input low, as a leakage state
 (``when : "!A&!A_N&!B&!B_N"`` for ``afkeep_and2dr_1``), because a wave pipeline
@@ -111,11 +167,12 @@ on each other without end.
 unate, each with one side state. Driven by levels, the cell is a static gate, and
 three of its falling edges show what its lockouts do. When A falls with B held high,
 the lockout of X stays cut, so X is pulled up only by its keeper once X_N has fallen,
-and Y falls 382 ps after A at 4 fF and a 60 ps slew at tt. Y_N falls in 409 ps after
-either A_N or B_N for the same reason, because the side state of each of those arcs
-holds B high or raises it. When B falls, the lockout of X opens and Y falls in
-146 ps. In a wave pipeline every input falls in the spacer and the cell never meets
-the slow cases, but a static path through the cell must allow for them.
+and Y falls 381 ps after A at 4 fF and a 60 ps slew at tt. Y_N falls 414 ps after
+A_N and 420 ps after B_N for the same reason, because the side state of each of those
+arcs holds B high or raises it. When B falls, the lockout of X opens and Y falls in
+146 ps. These delays are those of ``lib/afkeep_tt.lib`` from ``make update`` on
+commit 220f8ef. In a wave pipeline every input falls in the spacer and the cell never
+meets the slow cases, but a static path through the cell must allow for them.
 
 The pulse generator
 -------------------
@@ -129,15 +186,15 @@ thresholds and input ramp of the other cells, in two runs over the grid:
   1.5 ns after the end of its rise. ``cell_rise`` and ``rise_transition`` are the
   leading edge of the pulse, and ``cell_fall`` and ``fall_transition`` the fall of Y
   after A falls.
-* With VPW at VDD and A held for 8 ns as for every other cell, taking only the
+* With VPW at VDD and A held for 8 ns, taking only the
   charges of the supply and of A. The internal energy and the capacitance of A
   come from this run, so ``rise_power`` is the energy of the whole pulse and
   ``fall_power`` that of the reset after A falls.
 
 A is held for 1.5 ns only, because even with VPW at 0 V the feedback node of the
 present cell shares its charge with the drain of the bias device when Y rises and
-then leaks down. At fs the pulse then ends on its own within the 8 ns that A is held
-for the other cells, and the measurement of the fall finds no edge. Leakage is taken at the operating points of A low and A high with VPW at VDD.
+then leaks down. At fs the pulse would then end on its own within an 8 ns window, and
+the measurement of the fall would find no edge. Leakage is taken at the operating points of A low and A high with VPW at VDD.
 
 VPW is an input pin with a capacitance and no arc, and a comment in its pin group
 gives its meaning (analog bias of the pulse width, 0.6 V to VDD, not a logic input).

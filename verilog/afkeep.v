@@ -23,10 +23,10 @@ module afkeep_and2dr_1 (Y, Y_N, A, A_N, B, B_N);
   assign Y = A & B;
   assign Y_N = A_N | B_N;
   specify
-    (A => Y) = (0.1829, 0.4374);
-    (B => Y) = (0.1886, 0.1890);
-    (A_N => Y_N) = (0.2221, 0.4753);
-    (B_N => Y_N) = (0.2188, 0.4640);
+    (A => Y) = (0.1830, 0.4360);
+    (B => Y) = (0.1886, 0.1884);
+    (A_N => Y_N) = (0.2221, 0.4832);
+    (B_N => Y_N) = (0.2188, 0.4785);
   endspecify
 endmodule
 `endcelldefine
