@@ -399,6 +399,143 @@ at 0.93 VDD at ss and the gate's output at 0.06 VDD. Over A from the minimum to
 for only 200 ps, its driver must let MPR reset F in that time. At ss one pair of
 ``afkeep_inv_1`` does so for two generators but not for three.
 
+Propagate and generate gate
+---------------------------
+
+``afkeep_pg_1`` (ports A, A_N, B, B_N, G, G_N, P, P_N) is the initial gate of the
+adder. It holds two self-resetting dual-rail pairs that share only their input pins,
+each with its own reset NOR. The G pair (G = A & B, G_N = A_N | B_N) has the
+topology of ``afkeep_and2dr_1``. The P pair (P = A & B_N | A_N & B,
+P_N = A & B | A_N & B_N) is the XOR of Figure 23 in Section 3.4 of the dissertation
+*Asynchronous Wave Pipelines for Energy Efficient Gigahertz VLSI*. Its feet, gated
+by B and B_N, are shared by both of its nodes. Above the B foot, A_N leads to PX and
+A to PX_N, and above the B_N foot, A leads to PX and A_N to PX_N. Every pulldown
+path of either pair has two devices. Both P nodes lock out on B over B_N, the two
+rails of the devices next to VSS, in two stacks per node, each with its own
+precharge device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Gate
+     - Role
+     - Width (um)
+   * - MNGA, MNGAN, MNGB, MNGBN, MNGPAD
+     - A, A_N, B, B_N, VDD
+     - pulldowns of GX and GX_N, as in ``afkeep_and2dr_1``
+     - 1.10, 1.10, 1.20 (two fingers), 0.90, 1.10
+   * - MPGLB, MPGPRE
+     - B, GR
+     - lockout and precharge of GX
+     - 1.00, 1.74
+   * - MPGLBY1, MPGLBN1, MPGPREN1 and MPGLBY2, MPGLBN2, MPGPREN2
+     - B, B_N, GR
+     - two lockout stacks and precharge devices of GX_N
+     - 0.95, 1.45, 1.74 each
+   * - MNGI, MPGI and MNGIN, MPGIN
+     - GX, GX_N
+     - output inverters of G and G_N, leaning to the NMOS
+     - 2.20 (two fingers), 0.90
+   * - MNPB, MNPBN
+     - B, B_N
+     - feet of the P pair, shared by PX and PX_N
+     - 1.20 (two fingers) each
+   * - MNPANB, MNPAB, MNPABN, MNPANBN
+     - A_N, A, A, A_N
+     - upper devices to PX, PX_N, PX and PX_N
+     - 1.10 each
+   * - MPPLB1, MPPLBN1, MPPPRE1 and MPPLB2, MPPLBN2, MPPPRE2
+     - B, B_N, PR
+     - two lockout stacks and precharge devices of PX
+     - 1.25, 1.15, 1.74 each
+   * - MPPLBY1, MPPLBNY1, MPPPREN1 and MPPLBY2, MPPLBNY2, MPPPREN2
+     - B, B_N, PR
+     - two lockout stacks and precharge devices of PX_N
+     - 1.25, 1.15, 1.74 each
+   * - MNPI, MPPI and MNPIN, MPPIN
+     - PX, PX_N
+     - output inverters of P and P_N, leaning to the NMOS
+     - 3.00 (three fingers), 1.80 (two fingers)
+   * - restorers, keepers, reset NORs
+     - VSS, partner node, outputs
+     - as in ``afkeep_and2dr_1``, one set per pair
+     - 0.15 each, NOR PMOS 0.60
+
+The restorer of each node is two 0.15 um devices in series behind its first lockout
+stack. The P pair's output inverter is the larger because P and P_N each drive a B
+pin, which gates both pairs' lockouts. The P lockout devices on B are 0.1 um wider
+than those on B_N, so that B and B_N load their driver alike. B_N fires G_N on its
+own through the always-on pad, and the charge of that wave is part of its figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - tt (fF)
+     - ss (fF)
+   * - A
+     - 3.68
+     - 3.63
+   * - A_N
+     - 3.68
+     - 3.63
+   * - B
+     - 15.2
+     - 14.3
+   * - B_N
+     - 15.5
+     - 14.6
+
+These loads are the larger of the rising and falling charge of a 100 ps ramp over
+VDD with every other input low, on the schematic netlist (no parasitics), from the
+runs of ``runs/pg_sizing.md``. B is more than five times the 2.85 fF of the kit's
+``sg13g2_and2_1``, because it gates four lockout stacks of each pair.
+
+``benches/chain8_pg.sp`` runs eight stages of the cell, the G rails of each stage
+driving A of the next (crossed at stages 1, 3, 5 and 7) and the P rails driving B, so
+that both rails of both pairs fire and the four codes occur after stage 1. Its rows
+are in ``signoff/pg.limits.toml`` with the limits of chain8. On the schematic
+netlist every row is met at tt, ss and fs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, schematic
+     - tt
+     - ss
+     - fs
+   * - Latency per stage, G / G_N / P / P_N (ps)
+     - 169.8 / 168.7 / 168.8 / 168.6
+     - 273.5 / 271.9 / 271.9 / 271.8
+     - 150.9 / 149.9 / 150.0 / 149.9
+   * - Width ratio, G / G_N / P / P_N
+     - 1.001 / 1.000 / 0.999 / 1.012
+     - 1.003 / 0.996 / 0.995 / 1.011
+     - 0.990 / 0.995 / 0.997 / 1.006
+   * - Both-rails fraction, G pair / P pair
+     - 0.0036 / 0.0134
+     - 0.0033 / 0.0119
+     - 0.0041 / 0.0115
+   * - Quiet fraction
+     - 0.0131
+     - 0.0104
+     - 0.0109
+   * - Stage margin, G pair / P pair (ps)
+     - 6.13 / 10.37
+     - 8.97 / 23.62
+     - 5.35 / 19.76
+
+The figures come from the run ``final`` of ``runs/pg_sizing.md``. The cell has no
+layout yet, so it is not in the library, and no figure has been measured on an
+extracted netlist. The klayout.db generator in ``afkeep/cells/pg.py`` draws the two
+pairs as two halves of 85 sites (40.80 x 5.46 um, 222.8 um2), the P pair on the left
+in 49 sites and the G pair on the right in the 32 sites of ``afkeep_and2dr_1`` plus a
+channel of 4 sites, and joins the inputs across the halves on Metal2. The cell
+router found no complete wiring of the P half at 41, 44 or 49 sites, nor of the
+whole cell in one row of devices per type at 66, 72, 78 and 88 sites, so
+``signoff/pending`` must keep ``library:cell:afkeep_pg_1`` open. ``runs/pg_sizing.md`` lists what was tried.
+
 Cells still to be built
 -----------------------
 

@@ -99,15 +99,17 @@ def widths_around(items, widths, index):
     return max(widths[items[side]] for side in (index - 1, index + 1) if 0 <= side < len(items))
 
 
-def draw_rows(canvas, circuit, p_chains, n_chains, order, inputs, outputs, attempts=10, gaps=None, extra=None):
+def draw_rows(canvas, circuit, p_chains, n_chains, order, inputs, outputs, attempts=10, gaps=None, extra=None,
+              left=t.DEVICE_EDGE):
     """Place the chains, contact every gate, tie the supplies and route the rest.
 
     gaps gives the space after each P chain, where it should be wider than the Activ spacing to leave
-    a channel for wires. extra(canvas) draws what a cell adds before routing, such as a bias pin."""
+    a channel for wires, and left the left edge of the first. extra(canvas) draws what a cell adds before
+    routing, such as a bias pin."""
     widths = {device.name: device.finger_width for device in circuit.devices}
     gate_net = {device.name: device.gate for device in circuit.devices}
     chains = {}
-    x = t.DEVICE_EDGE
+    x = left
     for position, (name, items, bare) in enumerate(p_chains):
         spans = {index: supply_span("pmos", widths_around(items, widths, index))
                  for index, item in enumerate(items) if item == "VDD"}
