@@ -413,11 +413,13 @@ was 1.1 %, and the fastest fall transition was 15 % above CharLib's.
 Beside the kit's cells
 ----------------------
 
-``make comparison`` characterises ``sg13g2_inv_1`` and ``sg13g2_and2_1`` on their
-``signoff extract`` netlists with the same characteriser, grid and corners, and
-``afkeep.studies.kitcompare`` writes the table below from both libraries. The table
-was written on 2026-12-23 on the eight-core development machine, from the committed
-``lib/`` files.
+``make comparison`` characterises ``sg13g2_inv_1``, ``sg13g2_and2_1`` and
+``sg13g2_xor2_1`` on their ``signoff extract`` netlists with the same characteriser,
+grid and corners, and ``afkeep.studies.kitcompare`` writes the tables below from both
+libraries, one for each Afkeep cell of the library. The tables were written on
+2026-12-24 on the eight-core development machine, from the ``lib/`` files of commit
+ef53566 (one characterisation run for each event). ``sg13g2_xor2_1`` waits for
+``afkeep_xor2dr_1`` and ``afkeep_pg_1``, whose layouts do not route yet.
 
 .. include:: kit_comparison.rst
 
@@ -425,6 +427,6 @@ was written on 2026-12-23 on the eight-core development machine, from the commit
 because the template's guard rings and taller row cost area. Its delays are 2 to
 4 % longer and its input 15 % heavier. ``afkeep_and2dr_1``
 carries both rails, its lockouts, keepers and reset, so it is 9.2 times the area of
-``sg13g2_and2_1`` and takes 7.8 times its internal energy per edge. Its rise delay at
+``sg13g2_and2_1`` and takes 7.7 times its internal energy per edge. Its rise delay at
 4 fF is 1.8 times the kit cell's, and its fall delays are those of the keeper-driven
 edges described above.

@@ -113,7 +113,9 @@ def test_no_kit_cell_fails():
         kitcompare.together([])
 
 
-def test_report_has_one_table_for_each_pair(tmp_path):
+def test_report_has_one_table_for_each_pair(tmp_path, monkeypatch):
+    monkeypatch.setattr(kitcompare, "PAIRS", kitcompare.PAIRS + [
+        ("afkeep_xor2dr_1", ("sg13g2_xor2_1",)), ("afkeep_pg_1", ("sg13g2_xor2_1", "sg13g2_and2_1"))])
     cells = {"afkeep_inv_1": (("A", 0.002),), "afkeep_and2dr_1": (("A", 0.002), ("B", 0.003)),
              "afkeep_xor2dr_1": (("A", 0.003), ("B", 0.004)), "afkeep_pg_1": (("A", 0.005), ("B", 0.006)),
              "sg13g2_inv_1": (("A", 0.002),), "sg13g2_and2_1": (("A", 0.002), ("B", 0.002)),

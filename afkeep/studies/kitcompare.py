@@ -12,10 +12,10 @@ from pathlib import Path
 from ..char import liberty
 from ..files import write_atomic
 
-# each Afkeep cell beside the kit cells that do its work together; afkeep_pg_1 gives G and P, for which the
-# kit needs an AND2 and an XOR2 on the same two inputs
-PAIRS = [("afkeep_inv_1", ("sg13g2_inv_1",)), ("afkeep_and2dr_1", ("sg13g2_and2_1",)),
-         ("afkeep_xor2dr_1", ("sg13g2_xor2_1",)), ("afkeep_pg_1", ("sg13g2_xor2_1", "sg13g2_and2_1"))]
+# each Afkeep cell of the library beside the kit cells that do its work together; afkeep_xor2dr_1 is to stand
+# beside sg13g2_xor2_1, and afkeep_pg_1, which gives G and P, beside an XOR2 and an AND2 on the same two inputs,
+# once their layouts route and they join the library
+PAIRS = [("afkeep_inv_1", ("sg13g2_inv_1",)), ("afkeep_and2dr_1", ("sg13g2_and2_1",))]
 SLEW = 0.06
 LOADS = (0.004, 0.025)
 
