@@ -72,3 +72,14 @@ signoff/hardening.toml`` 329 s. Both ended in SIGNOFF OPEN; what failed is on th
 pending list (the width ratio of the pulse generator at ss, 1.300, and the launch
 width ratio at fs, 1.116). The stage times inside ``make`` are taken from the times
 at which each stage wrote its last file.
+
+The run of commit 3d9cd4c (the characteriser with one run for each event and a 7 ns
+window, and ``afkeep_pg_1`` described but not yet in the library) in a fresh clone on
+the same two cores, with an empty HOME, took 1376 s. The tests took 94 s, the views,
+pin access and the block about 80 s, the characterisation of the three cells at tt,
+ss and fs 420 s (811 s before), ``signoff run signoff/afkeep.toml`` 501 s and
+``signoff run signoff/hardening.toml`` 280 s. Both ended in SIGNOFF OPEN, with the
+same two figures open as in the run of 13ea3a1. ``afkeep_xor2dr_1`` and
+``afkeep_pg_1`` would add four event runs each for every corner, about 175 s per
+corner and cell on two cores, estimated from the 87 s that one event of
+``afkeep_and2dr_1`` takes on one core.
