@@ -72,7 +72,7 @@ sizing: $(VENV)/installed
 	$(PYTHON) -m afkeep.studies.sizing --out $(BUILD)/sizing --jobs 2 --extracted $(BUILD)/signoff/afkeep/netlists \
 		--report runs/and2dr_sizing.md
 
-# the kit's inverter and AND2, characterised as the library is, beside the Afkeep cells
+# the kit's inverter, AND2 and XOR2, characterised as the library is, beside the Afkeep cells
 comparison: views
 	signoff extract signoff/afkeep.toml sg13g2_inv_1 sg13g2_and2_1 sg13g2_xor2_1
 	$(PYTHON) -m afkeep.char --kit --netlists $(BUILD)/extracted --out $(BUILD)/char --lib $(BUILD)/lib --corners tt,ss --jobs $(JOBS)

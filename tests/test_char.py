@@ -436,17 +436,19 @@ def test_energy_is_not_shared_between_arcs_of_different_pins(tmp_path, monkeypat
     load = characterise.LOADS[2]
     assert made["A_Y"].rise_energy[0][2] == pytest.approx(36e-15 - load * 1.44)
     assert made["A_N_Y_N"].rise_energy[0][2] == pytest.approx(24e-15 - load * 1.44)
-    share = characterise.sharing(DUAL, DUAL.arcs(), DUAL.arcs()[0], DUAL.arcs()[0].sides[0])
+    share = characterise.sharing(DUAL, characterise.events(DUAL, DUAL.arcs()), DUAL.arcs()[0], DUAL.arcs()[0].sides[0])
     assert share == tables.Sharing((1, 1), 1)
 
 
 def test_sharing_of_an_xor_counts_both_rising_loads():
     arcs = XOR2.arcs()
     first = next(arc for arc in arcs if characterise.arc_name(arc) == "A_Y_when_B0_B_N1")
-    assert characterise.sharing(XOR2, arcs, first, first.sides[0]) == tables.Sharing((1, 1), 2)
+    grouped = characterise.events(XOR2, arcs)
+    assert characterise.sharing(XOR2, grouped, first, first.sides[0]) == tables.Sharing((1, 1), 2)
     inverter = logic.Cell("inv", ["A"], {"Y": "!A"})
     (arc,) = inverter.arcs()
-    assert characterise.sharing(inverter, [arc], arc, {}) == tables.alone("negative_unate") == tables.Sharing((0, 1))
+    grouped = characterise.events(inverter, [arc])
+    assert characterise.sharing(inverter, grouped, arc, {}) == tables.alone("negative_unate") == tables.Sharing((0, 1))
 
 
 def test_sharing_for_each_side_state_must_match_the_runs():

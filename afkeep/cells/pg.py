@@ -116,26 +116,28 @@ P_HALF_N = [
 P_HALF_SITES = 49
 P_HALF_ORDER = ("A", "A_N", "B", "B_N", "P", "P_N", "PX", "PX_N", "PR", "PM", "PK", "PLZ1", "PLZN1", "VSS", "VDD")
 
-# the G half keeps the rows of afkeep_and2dr_1, moved right by its channel
+# the G half keeps the rows of afkeep_and2dr_1, moved right by its channel, with its nets and devices renamed
+# as in PG_1: Y and Y_N become G and G_N, inner nets and devices take a G
 CHANNEL = 4
 G_SHIFT = CHANNEL * t.VERTICAL_PITCH
-G_HALF_P = [
-    ("g_stack_n", ["GLZ1", "MPGRESN1", "GRSN", "MPGRESN2", "GX_N", "MPGPREN2", "GLZ2", "MPGLBN2", "GLY2", "MPGLBY2",
-                   "VDD", "MPGLBY1", "GLY1", "MPGLBN1", "GLZ1", "MPGPREN1", "GX_N", "MPGKEEPN", "VDD"], (2, 6, 8, 12)),
-    ("g_stack", ["GX", "MPGKEEP", "VDD", "MPGLB", "GLX", "MPGPRE", "GX", "MPGRES2", "GRS", "MPGRES1", "GLX"], (8,)),
-    ("g_out", ["G", "MPGI", "VDD", "MPGR1", "GRR", "MPGR2", "GR"], (4,)),
-    ("g_out_n", ["VDD", "MPGIN", "G_N"], ()),
-]
-G_HALF_GAPS = [1.1, 1.1, 1.1]
-G_HALF_N = [
-    ("g_pull", ["VSS", "MNGPAD", "GK", "MNGBN", "GX_N", "MNGAN", "GM", "MNGB", "VSS", "MNGB", "GM", "MNGA", "GX"], (2,),
-     round(2.69 + G_SHIFT, 3)),
-    ("g_inv", ["VSS", "MNGI", "G", "MNGI", "VSS"], (), round(7.91 + G_SHIFT, 3)),
-    ("g_inv_n", ["VSS", "MNGIN", "G_N", "MNGIN", "VSS"], (), round(10.26 + G_SHIFT, 3)),
-    ("g_nor", ["VSS", "MNGR1", "GR", "MNGR2", "VSS"], (), round(13.37 + G_SHIFT, 3)),
-]
+SHARED_NETS = ("VDD", "VSS", "A", "A_N", "B", "B_N")
+
+
+def g_net(net):
+    return {"Y": "G", "Y_N": "G_N"}.get(net, net if net in SHARED_NETS else f"G{net}")
+
+
+def g_items(items):
+    """A chain of afkeep_and2dr_1 in the G half's names: nets at even places, devices (MN..., MP...) at odd."""
+    return [f"{item[:2]}G{item[2:]}" if place % 2 else g_net(item) for place, item in enumerate(items)]
+
+
+G_HALF_P = [(f"g_{name}", g_items(items), bare) for name, items, bare in domino.AND2DR_P]
+G_HALF_GAPS = list(domino.AND2DR_GAPS)
+G_HALF_N = [(f"g_{name}", g_items(items), bare, round(left + G_SHIFT, 3))
+            for name, items, bare, left in domino.AND2DR_N]
 G_HALF_SITES = domino.AND2DR_SITES + CHANNEL
-G_HALF_ORDER = ("A", "A_N", "B", "B_N", "G", "G_N", "GX", "GX_N", "GR", "GM", "GLX", "GLZ1", "VSS", "VDD")
+G_HALF_ORDER = tuple(g_net(net) for net in domino.AND2DR_ORDER)
 
 PG_SITES = P_HALF_SITES + G_HALF_SITES
 INPUTS = ("A", "A_N", "B", "B_N")

@@ -172,7 +172,7 @@ def swapped(run):
     return turned
 
 
-def sharing(cell, arcs, arc, side):
+def sharing(cell, grouped, arc, side):
     """How an arc shares the edges of its event. The energy of an edge is what the supply gives over the edge's
     window, less the settled leakage and the charge of every load that rises in that edge, divided evenly
     among the arcs of the same related pin that the edge switches; an arc from a second rail sees the edges
@@ -182,7 +182,7 @@ def sharing(cell, arcs, arc, side):
     rising = (sum(edge == "rise" for edge in edges), sum(edge == "fall" for edge in edges))
     if mirrored(cell, arc):
         rising = rising[::-1]
-    return tables.Sharing(rising, sum(other.related == arc.related for other in events(cell, arcs)[key]))
+    return tables.Sharing(rising, sum(other.related == arc.related for other in grouped[key]))
 
 
 def simulate(cell, corner, netlist, out, jobs):
@@ -223,7 +223,7 @@ def simulate(cell, corner, netlist, out, jobs):
                 runs[key].update(future.result())
             for arc in arcs:
                 name = arc_name(arc)
-                shares = [sharing(cell, arcs, arc, side) for side in arc.sides]
+                shares = [sharing(cell, grouped, arc, side) for side in arc.sides]
                 made[name] = tables.build(arc.sense, side_runs(arc), *indexes[name], corner["vdd"],
                                           sim.EVENT_WINDOW, shares)
                 if round_ == 0:

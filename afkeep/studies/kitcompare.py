@@ -47,13 +47,12 @@ def figures(text, cell, source):
         raise CompareError(f"{source}: no cell {cell}")
     body = cells[cell]
     pins = liberty.blocks(body, "pin", source)
-    inputs = [pin for name, pin in pins if re.search(r'direction\s*:\s*"?input', pin)]
+    inputs = {name: pin for name, pin in pins if re.search(r'direction\s*:\s*"?input', pin)}
     outputs = [pin for name, pin in pins if re.search(r'direction\s*:\s*"?output', pin)]
     if not inputs or not outputs:
         raise CompareError(f"{source}: {cell} has no input or no output pin")
     found = {"area": attribute(body, "area", source), "leakage": attribute(body, "cell_leakage_power", source),
-             "pins": {name: attribute(pin, "capacitance", source) for name, pin in pins
-                      if re.search(r'direction\s*:\s*"?input', pin)}}
+             "pins": {name: attribute(pin, "capacitance", source) for name, pin in inputs.items()}}
     found["capacitance"] = max(found["pins"].values())
     timings = [timing for pin in outputs for _, timing in liberty.blocks(pin, "timing", source)]
     powers = [power for pin in outputs for _, power in liberty.blocks(pin, "internal_power", source)]
