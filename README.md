@@ -15,7 +15,7 @@ places the same devices. Every view is rebuilt from source and judged by `signof
 ## Setting up
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, KLayout, Magic,
-Netgen and OpenROAD on the path, OpenROAD-flow-scripts under `FLOW_HOME` (for the
+Netgen, OpenROAD and Icarus Verilog (`iverilog` and `vvp`) on the path, OpenROAD-flow-scripts under `FLOW_HOME` (for the
 kit platform's technology LEF), and the `signoff` command. `make` and `make test`
 build the Python virtual environment `.venv` from `requirements.txt` when it is
 missing, so these two commands do all the set-up:
