@@ -110,7 +110,10 @@ def generate(names, typical=TYPICAL):
         raise BuildError(f"LEF: {error}") from None
     files["lef/afkeep.lef"] = lef.library(macros)
     files["lef/afkeep_tracks.tcl"] = tracks.commands()
-    files["verilog/afkeep.v"] = verilog.library(chosen, specify(chosen, typical), typical)
+    try:
+        files["verilog/afkeep.v"] = verilog.library(chosen, specify(chosen, typical), typical)
+    except ValueError as error:
+        raise BuildError(f"Verilog: {error}") from None
     files["doc/template_numbers.rst"] = numbers.table()
     return files
 

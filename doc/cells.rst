@@ -309,12 +309,14 @@ MNF and MPY, so Y ends before A wherever A ends the pulse. The sizes and the run
 that chose them are in ``runs/pulse_sizing.md``.
 
 The cell is 18 sites (47.2 um2). VPW is a bias and enters on a Metal2 strip on
-inner track 8, away from the rails. The logic check sees VPW at VDD and cannot
-judge a pulse against a function, so the bench ``pulse`` stands in for the cell's
-logic and arcs (``signoff/afkeep.toml`` and ``signoff/hardening.toml``). The
-Liberty and Verilog views give Y = A while A is short, with VPW as an input of no
-logic and A's ``min_pulse_width_high`` at the minimum width below
-(``doc/characterisation.rst``). The rows and their limits, 150 to 550 ps, are in
+inner track 8, away from the rails. The Liberty function is Y = A, the level of Y
+while A is shorter than the pulse, with VPW as an input of no logic and A's
+``min_pulse_width_high`` at the minimum width below. The Verilog model gives one
+pulse for each rise of A: Y rises after the Liberty's rise delay and falls 213.5 ps
+later, the width at VPW = VDD at tt below, or after the fall delay where A falls
+first. signoff's logic check cannot judge a one-shot, and the bench ``pulse_model``
+compares the model with the extracted cell in its place (Characterisation, section
+The pulse generator). The rows and their limits, 150 to 550 ps, are in
 ``signoff/pulse.limits.toml``, with the launch of eight ``afkeep_and2dr_1`` stages
 from two generators (``benches/pulse_launch.sp``).
 

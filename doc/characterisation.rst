@@ -204,9 +204,28 @@ carries ``min_pulse_width_high``, the narrowest high time of A that the cell is
 specified for (``MIN_A_WIDTH`` in ``afkeep/cells/pulse.py``, 0.15 ns at every
 corner). signoff does not simulate it, and the pulse generator's bench of the
 minimum width of A stands for it. The cell is ``dont_use``, so that synthesis and
-buffering never take it for a buffer. The Verilog model has the ports Y, A and VPW,
-assigns ``Y = A`` and carries the delays of the tt Liberty at 0.15 ns and 0.01 pF, as
-the other timed cells do.
+buffering never take it for a buffer.
+
+The Verilog model has the ports Y, A and VPW and carries the delays of the tt
+Liberty at 0.15 ns and 0.01 pF in its ``specify`` block, as the other timed cells do.
+It gives one pulse on Y for each rise of A. Y rises after the rise delay and falls
+213.5 ps later while A stays high, or after the fall delay where A falls first. The
+width is that of Y at VPW = VDD at tt in the widths over VPW (Cells, section Pulse
+generator), and VPW is not read. An internal net follows A up after the rise delay
+and the width and down at once, and so ends the pulse. In Icarus that end passes the
+``specify`` block with no delay, because no change of A starts it.
+
+signoff's logic check judges Y only once it has settled, when the pulse has already
+ended, so it can judge neither the Liberty function nor the model of a one-shot. Its
+arcs check holds A high until Y has settled and then finds no fall of Y to time.
+These items are pending with that reason. The bench ``pulse_model``
+(``afkeep.studies.pulsemodel``) stands in for them at every corner of both
+configurations. It drives the same waves of A, high for 1.2, 0.3 and 1.2 ns, into
+the model in Icarus and into the extracted cell in ngspice with VPW at VDD. It then
+compares the level of Y before each rise, 1.0 ns after each long rise and at the
+end, and the count of pulses in each wave. It also re-simulates ``cell_fall`` and
+``fall_transition`` at 0.15 ns and 10 fF with VPW at 0 V, as they were taken, against
+the table.
 
 .. list-table:: ``afkeep_pulse_1`` at 0.06 ns and 4 fF
    :header-rows: 1
@@ -241,9 +260,9 @@ at that commit. The pulse generator adds about two minutes to that run, which to
 13 min 16 s in all. ``python -m afkeep.char --corners tt,ss,fs --jobs 2
 afkeep_pulse_1`` took 2 min 15 s on the same commit.
 
-signoff's ``arcs`` check does not re-simulate these tables, because the bench
-``pulse`` stands in for the cell's logic and arcs in ``signoff/afkeep.toml``. The
-test ``test_pulse_rise_against_a_separate_simulation`` therefore builds and
+signoff's ``arcs`` check re-simulates the leading edge, the energy, the capacitance
+of A and the leakage with VPW at VDD, and cannot time the fall of Y after A (above).
+The test ``test_pulse_rise_against_a_separate_simulation`` also builds and
 extracts the cell in a temporary folder, as the spacer test does, and simulates
 its leading edge in a deck of its own at tt, with VPW at VDD, A rising over 33 ps
 (the table's 0.02 ns slew) and 4 fF on Y. The 50 % delay must lie within 5 % of
@@ -282,6 +301,8 @@ timing.
          (``pulse``)
        * the launch of an eight-stage chain (``pulse_launch``)
        * the minimum width of A, which the Liberty gives as ``min_pulse_width_high``
+       * the Verilog model's one pulse for each rise of A against the cell, and the
+         fall of Y after A against its table (``pulse_model``)
 
 X_N discharges through A_N over the foot that B gates, so in the code (0,1) Y_N
 waits for B as well as for A_N. Under the legal codes B rises only as B_N falls,

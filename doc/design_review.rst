@@ -318,12 +318,13 @@ row says so, and the item stands in ``signoff/pending``.
      - The function Y = A is not the settled state of the cell with A held
        high and VPW in range, so signoff's logic check would fail it.
      - moderate
-     - None needed. Both ``signoff/afkeep.toml`` and ``signoff/hardening.toml``
-       let the bench ``pulse`` stand in for the cell's logic and arcs, with the
-       reason written there, and ``doc/characterisation.rst`` says that the
-       Liberty times the leading edge and a fall that follows A, and that the
-       width is measured only by benches.
-     - The ``liberty`` and ``arcs`` checks of both configurations in CI.
+     - The Verilog model, once Y = A, gives one pulse per rise of A. The logic
+       items and fall arcs that signoff cannot judge for a one-shot are pending
+       with their reasons, and the bench ``pulse_model`` compares the model and
+       the fall table with the extracted cell.
+     - The rows ``pulse_model_mismatches`` and ``pulse_model_fall_arc`` at every
+       corner of both configurations, and the faults ``pulse_model_follows_a``
+       and ``pulse_fall_table``.
    * - W5
      - The fs Liberty, the reason for listing the pulse generator in the
        hardening configuration, the place of the new limits file and the cost

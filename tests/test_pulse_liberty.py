@@ -225,9 +225,37 @@ def test_verilog_module_has_the_bias_port():
     text = verilog.module(cells.get(PULSE), [("A", "Y", 0.18, 0.19, "")])
     assert "module afkeep_pulse_1 (Y, A, VPW);" in text
     assert "  input VPW;" in text and "  input A;" in text
-    assert "  assign Y = A;" in text
     assert "    (A => Y) = (0.1800, 0.1900);" in text
     assert "VPW =>" not in text
+
+
+def test_verilog_pulse_ends_after_the_rise_delay_and_the_width():
+    text = verilog.module(cells.get(PULSE), [("A", "Y", 0.18, 0.19, "")])
+    assert f"  assign #({0.18 + pulse.VERILOG_WIDTH * 1e9:.4f}, 0) Y_END = A;" in text
+    assert "  assign Y = (A) & ~Y_END;" in text
+    assert "assign Y = A;" not in text
+
+
+def test_verilog_pulse_without_a_specify_delay_ends_after_the_width():
+    text = verilog.module(cells.get(PULSE))
+    assert f"  assign #({pulse.VERILOG_WIDTH * 1e9:.4f}, 0) Y_END = A;" in text
+    assert "specify" not in text
+
+
+def test_one_shot_with_two_outputs_fails():
+    cell = dataclasses.replace(cells.get(PULSE), outputs={"Y": "A", "Z": "A"})
+    with pytest.raises(ValueError, match="one output, not 2"):
+        verilog.module(cell)
+
+
+@pytest.mark.parametrize("width", [0.0, -1e-12])
+def test_cell_without_a_positive_width_is_no_one_shot_or_fails(width):
+    cell = dataclasses.replace(cells.get(PULSE), width=width)
+    if width == 0.0:
+        assert "  assign Y = A;" in verilog.module(cell)
+    else:
+        with pytest.raises(ValueError, match="must be positive"):
+            verilog.module(cell)
 
 
 def test_specify_of_the_pulse_comes_from_its_table(tmp_path):

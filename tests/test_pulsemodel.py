@@ -1,8 +1,13 @@
+import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
+from afkeep.cells import pulse
 from afkeep.studies import pulsemodel
+
+ROOT = Path(__file__).resolve().parents[1]
 
 SUPPLY = 1.2
 NAMES = [name for name, _ in pulsemodel.samples()]
@@ -131,6 +136,46 @@ def test_pulses_are_counted_in_their_waves():
 def test_rise_before_the_first_wave_fails():
     with pytest.raises(pulsemodel.ModelError, match="before the first rise"):
         pulsemodel.pulses_by_wave([0.5, 1.1])
+
+
+def test_the_committed_model_gives_one_pulse_for_each_rise_and_none_a_nanosecond_in(tmp_path):
+    levels, rises = icarus((ROOT / "verilog/afkeep.v").read_text(), tmp_path)
+    assert set(levels.values()) == {"0"}
+    assert pulsemodel.pulses_by_wave(rises) == [1, 1, 1]
+
+
+def test_the_committed_model_ends_its_pulse_after_its_width(tmp_path):
+    # by hand: Y rises the specify rise delay after A and falls the width after that, with A still high
+    model = (ROOT / "verilog/afkeep.v").read_text()
+    (tmp_path / "model.v").write_text(model)
+    (tmp_path / "tb.v").write_text("""`timescale 1ps/1ps
+module tb;
+  reg A = 1'b0;
+  wire Y;
+  afkeep_pulse_1 dut (.Y(Y), .A(A), .VPW(1'b1));
+  always @(Y) $display("%0d %b", $time, Y);
+  initial begin #1000 A = 1'b1; #1200 A = 1'b0; #1000 $finish; end
+endmodule
+""")
+    subprocess.run(["iverilog", "-gspecify", "-o", "tb.vvp", "tb.v", "model.v"], cwd=tmp_path, check=True)
+    done = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=tmp_path, capture_output=True, text=True, check=True)
+    changes = [line.split() for line in done.stdout.splitlines() if not line.startswith(("tb.v", "VCD"))]
+    rise = float(model.split("module afkeep_pulse_1")[1].split("(A => Y) = (")[1].split(",")[0])
+    (up, high), (down, low) = changes[-2:]
+    assert (high, low) == ("1", "0")
+    # Icarus keeps whole picoseconds
+    assert int(up) == pytest.approx(1000 + rise * 1000, abs=1)
+    assert int(down) - int(up) == pytest.approx(pulse.VERILOG_WIDTH * 1e12, abs=1)
+
+
+@pytest.mark.parametrize("name", ["pulse_model_follows_a", "pulse_fall_table"])
+def test_fault_patch_applies_and_says_it_is_a_deliberate_bug(tmp_path, name):
+    patch = ROOT / "tests/faults" / f"{name}.patch"
+    assert patch.read_text().startswith("Deliberate test bug: ")
+    for target in ("verilog/afkeep.v", "lib/afkeep_tt.lib"):
+        (tmp_path / target).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / target, tmp_path / target)
+    subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
 
 
 def test_the_model_that_follows_a_differs_a_nanosecond_into_each_long_wave(tmp_path):

@@ -36,7 +36,12 @@ module afkeep_pulse_1 (Y, A, VPW);
   output Y;
   input A;
   input VPW;
-  assign Y = A;
+  // one pulse on Y for each rise of A: Y_END follows it up after the rise delay and the
+  // width at VPW = VDD, tt (0.1456 + 0.2135 ns), and down at once, so Y falls when Y_END
+  // rises or, if that comes first, when A falls; the bias VPW is not read
+  wire Y_END;
+  assign #(0.3591, 0) Y_END = A;
+  assign Y = (A) & ~Y_END;
   specify
     (A => Y) = (0.1456, 0.1259);
   endspecify

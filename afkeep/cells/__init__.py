@@ -20,6 +20,7 @@ class CellDef:
     bars: bool = True
     legal: str = ""
     timed: bool = True  # the Verilog view takes specify delays from the typical Liberty
+    width: float = 0.0  # a one-shot: the width of the pulse in its Verilog model, in seconds; 0 for other cells
 
     @property
     def source(self):
@@ -33,7 +34,7 @@ CELLS = {cell.name: cell for cell in (
     CellDef("afkeep_and2dr_1", domino, domino.AND2DR_1, domino.AND2DR_SITES, domino.draw_and2dr,
             {"Y": "A & B", "Y_N": "A_N | B_N"}, ("A", "A_N", "B", "B_N"), kind="domino", legal=DUAL_RAIL),
     CellDef("afkeep_pulse_1", pulse, pulse.PULSE_1, pulse.PULSE_SITES, pulse.draw_pulse,
-            {"Y": "A"}, ("A", "VPW"), kind="pulse"),
+            {"Y": "A"}, ("A", "VPW"), kind="pulse", width=pulse.VERILOG_WIDTH),
     CellDef("afkeep_tap_1", ring, ring.EMPTY, 3, ring.draw_tap, {}, kind="ring", pmos=False),
     CellDef("afkeep_fill_1", ring, ring.EMPTY, 1, ring.draw_fill, {}, kind="ring", pmos=False, bars=False),
     CellDef("afkeep_fill_2", ring, ring.EMPTY, 2, ring.draw_fill, {}, kind="ring", pmos=False),

@@ -9,6 +9,10 @@ PULSE_SITES = 18
 # narrowest high time of A that the cell is specified for (Liberty min_pulse_width of A), in seconds
 MIN_A_WIDTH = 230e-12
 
+# width of the pulse in the Verilog model, in seconds: the width of Y at VDD/2 with VPW at VDD at tt, driving A and
+# B of an afkeep_and2dr_1 (runs/pulse_widths.md, section "Width over VPW after the VPW arm", layout of commit 13ea3a1)
+VERILOG_WIDTH = 213.5e-12
+
 PULSE_1 = """
 ports A VPW Y VDD VSS
 

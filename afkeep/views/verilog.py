@@ -16,7 +16,10 @@ def module(cell, delays=()):
     lines = ["`celldefine", f"module {cell.name} ({', '.join(ports)});"]
     lines += [f"  output {name};" for name in cell.outputs]
     lines += [f"  input {name};" for name in cell.inputs]
-    lines += [f"  assign {name} = {expression};" for name, expression in cell.outputs.items()]
+    if getattr(cell, "width", 0):
+        lines += one_shot(cell, delays)
+    else:
+        lines += [f"  assign {name} = {expression};" for name, expression in cell.outputs.items()]
     if delays:
         lines.append("  specify")
         for related, output, rise, fall, when in delays:
@@ -25,6 +28,30 @@ def module(cell, delays=()):
         lines.append("  endspecify")
     lines += ["endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
+
+
+def one_shot(cell, delays):
+    """The body of a one-shot such as afkeep_pulse_1: its output rises with its expression and falls again after the
+    rise delay and the cell's width, or sooner where the expression falls first.
+
+    The end of the pulse comes from an internal net that follows the expression up after that time and down at
+    once, so the specify path times only the edges that the input starts; in Icarus a change of the output that no
+    path input starts passes through the specify block with no delay."""
+    if len(cell.outputs) != 1:
+        raise ValueError(f"{cell.name}: a one-shot has one output, not {len(cell.outputs)}")
+    if cell.width <= 0:
+        raise ValueError(f"{cell.name}: the width of a one-shot must be positive, not {cell.width:g} s")
+    (name, expression), = cell.outputs.items()
+    rises = [rise for related, output, rise, fall, when in delays if output == name]
+    rise = max(rises, default=0.0)
+    width = cell.width * 1e9
+    end = f"{name}_END"
+    return [f"  // one pulse on {name} for each rise of {expression}: {end} follows it up after the rise delay and the",
+            f"  // width at VPW = VDD, tt ({rise:.4f} + {width:.4f} ns), and down at once, so {name} falls when {end}",
+            f"  // rises or, if that comes first, when {expression} falls; the bias VPW is not read",
+            f"  wire {end};",
+            f"  assign #({rise + width:.4f}, 0) {end} = {expression};",
+            f"  assign {name} = ({expression}) & ~{end};"]
 
 
 def library(cells, delays=None, source=None):
