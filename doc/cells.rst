@@ -244,6 +244,11 @@ Section 3.4 of the dissertation *Asynchronous Wave Pipelines for Energy Efficien
 (pulldown and pullup of X, rise and fall of the output inverter), and their margin
 must not be negative.
 
+The rows hold over eight stages. The false rail is slower per stage than the true
+rail, so the gap from a false wave to the true wave after it closes along a path. In
+longer chains at ss, a true wave 1.0 ns after a false one narrows at every stage until
+it is lost, so deeper paths need the waves further apart.
+
 ``benches/chain8_mixed.sp`` crosses the rails between stages, so that every stage
 after the first sees a false wave with the codes (A, B) = (1, 0) and (0, 1) in turn,
 and holds the rows of chain8 on the false rail. ``benches/seq2.sp`` drives one cell

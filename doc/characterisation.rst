@@ -174,6 +174,15 @@ arcs holds B high or raises it. When B falls, the lockout of X opens and Y falls
 commit 220f8ef. In a wave pipeline every input falls in the spacer and the cell never
 meets the slow cases, but a static path through the cell must allow for them.
 
+A falling Y is released by the rise of A_N or B_N, which discharges X_N and lets the
+keeper pull X up, and a falling Y_N by the rise of A and B. The Liberty times these
+edges from the arc's own pin, with the partner rail switching at the same moment.
+Where the partner rail rises later, the output falls later by that lateness, and
+static timing does not see it. This happens behind an inverter that makes a false
+rail, as in tree4, or behind an inverter after the keeper-driven fall of another
+cell. A path with an inverter on each rail between two ``afkeep_and2dr_1`` stages
+falls far later than the sum of its arcs.
+
 The pulse generator
 -------------------
 
@@ -199,9 +208,10 @@ the measurement of the fall would find no edge. Leakage is taken at the operatin
 VPW is an input pin with a capacitance and no arc, and a comment in its pin group
 gives its meaning (analog bias of the pulse width, 0.6 V to VDD, not a logic input).
 Its capacitance is the charge that its source gives over a 100 ps ramp from 0 V to
-VDD and back, with A low and with A high, the larger of the two, over the swing. A
+VDD and back, over the swing, and is taken with A low. With A held high after a
+pulse, the channel of MNW is formed and VPW is loaded more heavily. A
 carries ``min_pulse_width_high``, the narrowest high time of A that the cell is
-specified for (``MIN_A_WIDTH`` in ``afkeep/cells/pulse.py``, 0.15 ns at every
+specified for (``MIN_A_WIDTH`` in ``afkeep/cells/pulse.py``, 0.23 ns at every
 corner). signoff does not simulate it, and the pulse generator's bench of the
 minimum width of A stands for it. The cell is ``dont_use``, so that synthesis and
 buffering never take it for a buffer.
@@ -235,30 +245,29 @@ the table.
      - ss
      - fs
    * - Rise delay, A to Y (ps)
-     - 124.5
-     - 186.2
-     - 104.7
+     - 99.1
+     - 146.2
+     - 87.4
    * - Fall delay, A to Y (ps)
-     - 133.0
-     - 212.5
-     - 118.4
+     - 84.4
+     - 120.9
+     - 75.9
    * - Capacitance of A (fF)
-     - 2.65
-     - 2.58
-     - 2.62
-   * - Capacitance of VPW (fF)
-     - 3.26
-     - 3.12
-     - 3.41
+     - 5.26
+     - 5.09
+     - 5.19
+   * - Capacitance of VPW, A low (fF)
+     - 5.02
+     - 4.98
+     - 4.87
    * - ``cell_leakage_power`` (nW)
-     - 0.235
-     - 0.903
-     - 6.93
+     - 0.418
+     - 1.71
+     - 14.6
 
-The figures come from ``make lib JOBS=2`` on commit 4403778, for the cell as drawn
-at that commit. The pulse generator adds about two minutes to that run, which took
-13 min 16 s in all. ``python -m afkeep.char --corners tt,ss,fs --jobs 2
-afkeep_pulse_1`` took 2 min 15 s on the same commit.
+The figures are read from the committed ``lib/afkeep_tt.lib``, ``lib/afkeep_ss.lib``
+and ``lib/afkeep_fs.lib``, which ``make update`` wrote on commit ef53566 for the
+layout of commit 13ea3a1.
 
 signoff's ``arcs`` check re-simulates the leading edge, the energy, the capacitance
 of A and the leakage with VPW at VDD, and cannot time the fall of Y after A (above).
@@ -295,6 +304,7 @@ timing.
        * a late gating input arriving from the spacer, in every code (``arrival``)
        * the self-reset and the pulse width along a chain (``chain8``, ``chain8_mixed``)
        * a change of code from wave to wave (``seq2``)
+       * a partner rail that rises after the arc's pin, delaying the falling output
    * - ``afkeep_pulse_1``
      - A to Y, the leading edge of the pulse and the fall of Y after A falls
      - * one pulse on each rise of A, its width over VPW and no pulse on the fall of A
@@ -320,7 +330,10 @@ script ``afkeep.studies.arrival`` takes the delay from the 50 % crossing of the 
 input at the cell's pin to the 50 % crossing of the output that fires (Y in the code
 (1,1), Y_N otherwise). The spread of an output is its longest delay less its shortest
 over the waves in which it fires. The specification gives no limit for these delays,
-so their rows print them without judging. The row ``arrival_quiet`` holds the output
+so their rows print them without judging. A wave fires only while its input pulses
+overlap, so the lateness that a cell tolerates shrinks with the pulse width. The
+bench runs at tt and ss. At ff, 1.32 V, -40 C, with A late by 100 ps at its source
+in the code (0,1), the cell fired neither output. The row ``arrival_quiet`` holds the output
 that must stay low to at most 10 % of VDD.
 
 .. list-table:: Arrival bench of ``afkeep_and2dr_1`` (``runs/arrival.md``)

@@ -238,8 +238,9 @@ def leakage_deck(cell, corner, netlist, held, bias=None):
 
 def bias_deck(cell, pin, corner, netlist, held, slew):
     """One ngspice run that ramps a bias pin up at START and down one WINDOW later over the ramp of this slew,
-    with the inputs held in each state of held in turn, and prints the charge that its source gives on each
-    edge."""
+    once for each state of held, and prints the charge that its source gives on each edge. Each state is set
+    with alter before a reset, and in ngspice-45 reset undoes the alter, so every ramp runs with the inputs at
+    the 0 V of their sources as written: for afkeep_pulse_1, with A low."""
     vdd = corner["vdd"]
     order = ports(netlist, cell.name)
     source = f"vbias_{pin.lower()}"
