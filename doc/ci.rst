@@ -83,3 +83,14 @@ same two figures open as in the run of 13ea3a1. ``afkeep_xor2dr_1`` and
 ``afkeep_pg_1`` would add four event runs each for every corner, about 175 s per
 corner and cell on two cores, estimated from the 87 s that one event of
 ``afkeep_and2dr_1`` takes on one core.
+
+The run of commit 8c5a7d8 (the one-shot Verilog model of ``afkeep_pulse_1``, the
+bench ``pulse_model`` in both configurations and its two faults) in a fresh clone on
+the same two cores, with an empty HOME, took 3050 s. The tests took 272 s, the views,
+pin access and the block about 250 s, the characterisation at tt, ss and fs 827 s,
+``signoff run signoff/afkeep.toml`` 1126 s, of which the spec check took 1114 s and
+the faults check 11 s, and ``signoff run signoff/hardening.toml`` 627 s. Both ended
+in SIGNOFF OPEN. The same stages took about twice as long as in the run of 3d9cd4c,
+although the arrival bench (430 s for each corner) has not changed since then and
+the characteriser only by a six-line change in how it passes grouped events. For its first 15 minutes, a four-core ``signoff run`` of the faults
+check shared the machine, on other cores.
