@@ -293,6 +293,17 @@ def test_missing_input_fails_and_leaves_no_report(tmp_path, missing):
     assert not (folder / pulsemodel.REPORT).exists()
 
 
+@pytest.mark.parametrize("line", ["Error: no such vector v(y)", "doAnalyses: TRAN:  Timestep too small",
+                                  "tran simulation(s) aborted"])
+def test_ngspice_log_that_reports_an_error_fails(line):
+    with pytest.raises(pulsemodel.ModelError, match="ngspice: "):
+        pulsemodel.check_log(f"Circuit: * pulse_model\n{line}\n", "pulse_model.log")
+
+
+def test_clean_ngspice_log_passes():
+    pulsemodel.check_log("Circuit: * pulse_model\nNo. of Data Rows : 3400\n", "pulse_model.log")
+
+
 def test_missing_program_fails():
     with pytest.raises(pulsemodel.ModelError, match="not on PATH"):
         pulsemodel.tool("nokit-iverilog")

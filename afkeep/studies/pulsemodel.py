@@ -35,6 +35,7 @@ from ..files import write_atomic
 from ..views import verilog
 from .pulsefigures import crossings
 from .pulserange import FigureError, read
+from .stagehand import ERROR as NGSPICE_ERROR
 
 CELL = "afkeep_pulse_1"
 PORTS = {"A", "VPW", "Y", "VDD", "VSS"}
@@ -280,6 +281,13 @@ def read_spice(path, waves=WAVES, end=END):
     return levels, pulses, fall_arc(times, table["v(a_arc)"], table["v(y_arc)"], supply)
 
 
+def check_log(text, source):
+    """Stop on any line of an ngspice log that reports an error."""
+    for line in text.splitlines():
+        if NGSPICE_ERROR.search(line):
+            raise ModelError(f"{source}: ngspice: {line.strip()}")
+
+
 def simulate(program, arguments, folder, log, what):
     done = subprocess.run([program, *arguments], cwd=folder, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
@@ -322,9 +330,7 @@ def run(netlist, header, folder, model, lib):
     write_atomic(folder / "pulse_model.sp", deck(Path(header).resolve(), Path(netlist).resolve(), order))
     log = folder / "pulse_model.log"
     simulate(ngspice, ["-b", "pulse_model.sp"], folder, log, "ngspice")
-    for line in log.read_text().splitlines():
-        if sim_error(line):
-            raise ModelError(f"{log}: ngspice: {line.strip()}")
+    check_log(log.read_text(), str(log))
     levels, pulses, found = read_spice(folder / DATA)
 
     items, mismatches = compare(model_side, (levels, pulses))
@@ -339,13 +345,6 @@ def run(netlist, header, folder, model, lib):
     write_atomic(folder / REPORT, "\n".join(text) + "\n")
     return figures
 
-
-ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector|"
-                   r"unable to open|could not find|singular matrix|iteration limit reached", re.I)
-
-
-def sim_error(line):
-    return bool(ERROR.search(line))
 
 
 def main(argv=None):
