@@ -76,10 +76,9 @@ def specify(chosen, path):
 
 def point(text, name, arc, kind, path):
     body = liberty_file.timing(text, name, arc.output, arc.related, path, arc.when)
-    slews, loads, rows = liberty_file.values(body, kind, path)
     try:
-        return rows[slews.index(verilog.SPECIFY_SLEW)][loads.index(verilog.SPECIFY_LOAD)]
-    except ValueError:
+        return liberty_file.point(body, kind, verilog.SPECIFY_SLEW, verilog.SPECIFY_LOAD, path)
+    except liberty_file.LibertyError:
         raise BuildError(f"{path}: {name} {kind} from {arc.related} has no point at {verilog.SPECIFY_SLEW} ns and "
                          f"{verilog.SPECIFY_LOAD} pF") from None
 

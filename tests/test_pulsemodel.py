@@ -6,6 +6,7 @@ import pytest
 
 from afkeep.cells import pulse
 from afkeep.studies import pulsemodel
+from afkeep.studies.pulserange import FigureError
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -85,23 +86,32 @@ def test_overlapping_waves_fail():
 @pytest.mark.parametrize("value, expected", [(0.1 * SUPPLY - 1e-6, "0"), (0.1 * SUPPLY + 1e-6, "between"),
                                              (0.9 * SUPPLY - 1e-6, "between"), (0.9 * SUPPLY + 1e-6, "1")])
 def test_level_just_inside_and_just_past_each_rail_band(value, expected):
-    assert pulsemodel.level(value, SUPPLY) == expected
+    assert pulsemodel.state(value, SUPPLY) == expected
+
+
+def waves(y):
+    return {"time": [0, 1e-9, 2e-9, 3e-9, 4e-9][:len(y)], "v(vdd)": [SUPPLY] * len(y), "v(y)": y}
 
 
 def test_pulse_that_reaches_the_upper_band_counts():
-    times = [0, 1e-9, 2e-9, 3e-9, 4e-9]
-    assert pulsemodel.spice_pulses(times, [0, 0.9 * SUPPLY + 1e-6, 0, 0, 0], SUPPLY) == [pytest.approx(1.0)]
+    assert pulsemodel.spice_pulses(waves([0, 0.9 * SUPPLY + 1e-6, 0, 0, 0]), "t") == [pytest.approx(0.6 / (0.9 * SUPPLY + 1e-6))]
 
 
 def test_pulse_just_short_of_the_upper_band_fails():
-    times = [0, 1e-9, 2e-9, 3e-9, 4e-9]
     with pytest.raises(pulsemodel.ModelError, match="reaches only"):
-        pulsemodel.spice_pulses(times, [0, 0.9 * SUPPLY - 1e-6, 0, 0, 0], SUPPLY)
+        pulsemodel.spice_pulses(waves([0, 0.9 * SUPPLY - 1e-6, 0, 0, 0]), "t")
 
 
-def test_output_left_between_the_rails_at_the_end_fails():
-    with pytest.raises(pulsemodel.ModelError, match="still between"):
-        pulsemodel.spice_pulses([0, 1e-9, 2e-9], [0, 0.8, 0.8], SUPPLY)
+def test_output_left_high_at_the_end_fails():
+    with pytest.raises(FigureError, match="does not end"):
+        pulsemodel.spice_pulses(waves([0, 1.2, 1.2]), "t")
+
+
+def test_read_spice_turns_a_short_file_into_a_model_error(tmp_path):
+    path = tmp_path / "pulse_model.data"
+    path.write_text(" time v(vdd) v(a) v(y) v(a_arc)\n 0 1.2 0 0 0\n")
+    with pytest.raises(pulsemodel.ModelError, match="no column v\\(y_arc\\)"):
+        pulsemodel.read_spice(path)
 
 
 def test_sample_past_the_end_of_the_run_fails():
@@ -145,7 +155,7 @@ def test_the_committed_model_gives_one_pulse_for_each_rise_and_none_a_nanosecond
 
 
 def test_the_committed_model_ends_its_pulse_after_its_width(tmp_path):
-    # by hand: Y rises the specify rise delay after A and falls the width after that, with A still high
+    # a hand calculation: Y rises the specify rise delay after A and falls the width after that, with A still high
     model = (ROOT / "verilog/afkeep.v").read_text()
     (tmp_path / "model.v").write_text(model)
     (tmp_path / "tb.v").write_text("""`timescale 1ps/1ps
@@ -210,20 +220,28 @@ def test_the_same_levels_and_pulses_give_no_mismatch():
 
 # the fall arc
 
-def test_fall_arc_from_a_hand_drawn_edge():
+def arc_run(times, a, y):
+    return {"time": times, "v(vdd)": [SUPPLY] * len(times), "v(a_arc)": a, "v(y_arc)": y}
+
+
+def test_fall_arc_from_a_drawn_edge():
     # A falls through 0.6 V at 2.0 ns; Y falls linearly from 1.2 V at 2.1 ns to 0 at 2.2 ns, so it crosses
     # 0.6 V at 2.15 ns and 0.96 V and 0.24 V at 2.12 and 2.18 ns
-    times = [0, 1.9e-9, 2.1e-9, 2.2e-9, 3e-9]
-    a = [1.2, 1.2, 0, 0, 0]
-    y = [1.2, 1.2, 1.2, 0, 0]
-    delay, slew = pulsemodel.fall_arc(times, a, y, SUPPLY)
+    table = arc_run([0, 1.9e-9, 2.1e-9, 2.2e-9, 3e-9], [1.2, 1.2, 0, 0, 0], [1.2, 1.2, 1.2, 0, 0])
+    delay, slew = pulsemodel.fall_arc(table, "t")
     assert delay == pytest.approx(150e-12)
     assert slew == pytest.approx(60e-12)
 
 
 def test_arc_with_no_fall_of_y_fails():
-    with pytest.raises(pulsemodel.ModelError, match="not once after A falls"):
-        pulsemodel.fall_arc([0, 1e-9, 2e-9], [1.2, 1.2, 0], [1.2, 1.2, 1.2], SUPPLY)
+    with pytest.raises(pulsemodel.ModelError, match="does not fall through VDD/2 once, after A"):
+        pulsemodel.fall_arc(arc_run([0, 1e-9, 2e-9], [1.2, 1.2, 0], [1.2, 1.2, 1.2]), "t")
+
+
+def test_arc_whose_y_falls_before_a_fails():
+    table = arc_run([0, 1e-9, 2e-9, 3e-9], [1.2, 1.2, 1.2, 0], [1.2, 0, 0, 0])
+    with pytest.raises(pulsemodel.ModelError, match="does not fall through VDD/2 once, after A"):
+        pulsemodel.fall_arc(table, "t")
 
 
 @pytest.mark.parametrize("delay, slew, over", [
@@ -250,7 +268,7 @@ def test_table_point_is_read_at_the_specify_point(tmp_path):
 
 @pytest.mark.parametrize("change, message", [
     (lambda text: text.replace("0.01\"", "0.02\""), "no point"),
-    (lambda text: text.replace('"1ns"', '"1us"'), "time_unit"),
+    (lambda text: text.replace('"1ns"', '"1ps"'), "time_unit"),
     (lambda text: text.replace("0.1259", "0.12x9"), "cannot read"),
     (lambda text: text.replace("afkeep_pulse_1", "afkeep_inv_1"), "no cell"),
 ])

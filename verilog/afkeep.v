@@ -37,8 +37,8 @@ module afkeep_pulse_1 (Y, A, VPW);
   input A;
   input VPW;
   // one pulse on Y for each rise of A: Y_END follows it up after the rise delay and the
-  // width at VPW = VDD, tt (0.1456 + 0.2135 ns), and down at once, so Y falls when Y_END
-  // rises or, if that comes first, when A falls; the bias VPW is not read
+  // width (0.1456 + 0.2135 ns) and down at once, so Y falls when Y_END rises or, if that
+  // comes first, when A falls; VPW not read
   wire Y_END;
   assign #(0.3591, 0) Y_END = A;
   assign Y = (A) & ~Y_END;

@@ -216,6 +216,15 @@ def values(body, kind, source):
     return index_1, index_2, rows
 
 
+def point(body, kind, slew, load, source):
+    """The value of one table at a grid point given in the file's units."""
+    slews, loads, rows = values(body, kind, source)
+    try:
+        return rows[slews.index(slew)][loads.index(load)]
+    except ValueError:
+        raise LibertyError(f"{source}: {kind} has no point at {slew:g} and {load:g}") from None
+
+
 def timing(text, cell, output, related, source, when=""):
     """The timing group body of one arc, with its condition where it has one."""
     cells = dict(blocks(text, "cell", source))

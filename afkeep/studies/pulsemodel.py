@@ -33,8 +33,8 @@ from ..char import liberty, sim
 from ..char.characterise import PULSE_HOLD
 from ..files import write_atomic
 from ..views import verilog
-from .pulsefigures import crossings
-from .pulserange import FigureError, read
+from . import command_arguments
+from .pulserange import FigureError, falls, peak, pulse_list, read_one, supply
 from .stagehand import ERROR as NGSPICE_ERROR
 
 CELL = "afkeep_pulse_1"
@@ -132,11 +132,11 @@ def pulses_by_wave(rises, waves=WAVES, end=END):
     return [sum(1 for time in rises if start <= time < stop) for start, stop in zip(bounds, bounds[1:])]
 
 
-def level(value, supply):
-    """'0' or '1' within RAIL of a rail, else 'between'."""
-    if value <= RAIL * supply:
+def state(value, level):
+    """'0' or '1' within RAIL of a rail of a supply at this level, else 'between'."""
+    if value <= RAIL * level:
         return "0"
-    if value >= (1 - RAIL) * supply:
+    if value >= (1 - RAIL) * level:
         return "1"
     return "between"
 
@@ -149,25 +149,16 @@ def value_at(times, values, time):
     raise ModelError(f"the run ends at {times[-1] * 1e9:g} ns, before the sample at {time * 1e9:g} ns")
 
 
-def spice_pulses(times, values, supply):
-    """Start times in ns of the pulses of Y: rises through VDD/2 that reach the upper level before falling back."""
-    found, start, top = [], None, 0.0
-    for time, value in zip(times, values):
-        if start is None:
-            if value > supply / 2:
-                start, top = time, value
-        elif value < supply / 2:
-            if top < (1 - RAIL) * supply:
-                raise ModelError(f"Y rises through VDD/2 at {start * 1e9:.4g} ns but reaches only "
-                                 f"{top / supply:.3f} of VDD")
-            found.append(start * 1e9)
-            start = None
-        else:
-            top = max(top, value)
-    if start is not None:
-        if top < (1 - RAIL) * supply:
-            raise ModelError(f"Y rises through VDD/2 at {start * 1e9:.4g} ns and is still between the rails at the end")
-        found.append(start * 1e9)
+def spice_pulses(table, source):
+    """Start times in ns of the pulses of Y: rises through VDD/2 that reach the upper level before they fall back."""
+    level = supply(table, source)
+    found = []
+    for rise, fall in pulse_list(table, "v(y)", level / 2, source):
+        top = peak(table, "v(y)", source, rise, fall)
+        if top < (1 - RAIL) * level:
+            raise ModelError(f"{source}: Y rises through VDD/2 at {rise * 1e9:.4g} ns but reaches only "
+                             f"{top / level:.3f} of VDD")
+        found.append(rise * 1e9)
     return found
 
 
@@ -181,20 +172,20 @@ def compare(model, spice, waves=WAVES, end=END):
     return items, sum(1 for _, left, right in items if left != right)
 
 
-def fall_arc(times, a, y, supply):
-    """(delay, slew) in seconds of the fall of Y after the fall of A, by the library's thresholds."""
-    falls_a = [time for time, rising in crossings(times, a, sim.DELAY * supply) if not rising]
-    falls_y = [time for time, rising in crossings(times, y, sim.DELAY * supply) if not rising]
+def fall_arc(table, source):
+    """(delay, slew) in seconds of the fall of Y after the fall of A in the arc's run, by the library's thresholds."""
+    level = supply(table, source)
+    falls_a = falls(table, "v(a_arc)", sim.DELAY * level)
+    falls_y = falls(table, "v(y_arc)", sim.DELAY * level)
     if len(falls_a) != 1:
-        raise ModelError(f"the arc run's A falls through VDD/2 {len(falls_a)} times, not once")
-    after = [time for time in falls_y if time > falls_a[0] - 50e-12]
-    if len(falls_y) != 1 or not after:
-        raise ModelError(f"the arc run's Y falls through VDD/2 {len(falls_y)} times, not once after A falls")
-    upper = [time for time, rising in crossings(times, y, sim.SLEW[1] * supply) if not rising]
-    lower = [time for time, rising in crossings(times, y, sim.SLEW[0] * supply) if not rising]
+        raise ModelError(f"{source}: the arc run's A falls through VDD/2 {len(falls_a)} times, not once")
+    if len(falls_y) != 1 or falls_y[0] <= falls_a[0]:
+        raise ModelError(f"{source}: the arc run's Y does not fall through VDD/2 once, after A")
+    upper = falls(table, "v(y_arc)", sim.SLEW[1] * level)
+    lower = falls(table, "v(y_arc)", sim.SLEW[0] * level)
     if len(upper) != 1 or len(lower) != 1:
-        raise ModelError("the arc run's Y does not fall once through both slew thresholds")
-    return after[0] - falls_a[0], lower[0] - upper[0]
+        raise ModelError(f"{source}: the arc run's Y does not fall once through both slew thresholds")
+    return falls_y[0] - falls_a[0], lower[0] - upper[0]
 
 
 def fall_error(found, table):
@@ -209,29 +200,20 @@ def fall_error(found, table):
 
 
 def table_point(lib, cell=CELL):
-    """(cell_fall, fall_transition) of A to Y in seconds at the arc's point of the Liberty file."""
+    """(cell_fall, fall_transition) of A to Y in seconds at the point of the specify delays, which is given in
+    the library's units of ns and pF."""
     try:
         text = Path(lib).read_text()
     except OSError as error:
         raise ModelError(f"{lib}: {error.strerror}") from None
-    unit = re.search(r'time_unit\s*:\s*"1(ns|ps)"', text)
-    if not unit:
-        raise ModelError(f"{lib}: no time_unit of 1ns or 1ps")
-    scale = {"ns": 1e-9, "ps": 1e-12}[unit.group(1)]
-    found = []
+    if not re.search(r'time_unit\s*:\s*"1ns"', text):
+        raise ModelError(f"{lib}: no time_unit of 1ns")
     try:
         body = liberty.timing(text, cell, "Y", "A", lib)
-        for kind in ("cell_fall", "fall_transition"):
-            slews, loads, rows = liberty.values(body, kind, lib)
-            slew, load = ARC_SLEW / scale, ARC_LOAD / 1e-12
-            matches = [index for index, value in enumerate(slews) if abs(value - slew) < 1e-9]
-            columns = [index for index, value in enumerate(loads) if abs(value - load) < 1e-9]
-            if not matches or not columns:
-                raise ModelError(f"{lib}: {kind} of {cell} has no point at {slew:g} and {load:g}")
-            found.append(rows[matches[0]][columns[0]] * scale)
+        return tuple(liberty.point(body, kind, verilog.SPECIFY_SLEW, verilog.SPECIFY_LOAD, lib) * 1e-9
+                     for kind in ("cell_fall", "fall_transition"))
     except liberty.LibertyError as error:
         raise ModelError(str(error)) from None
-    return tuple(found)
 
 
 def deck(header, netlist, order, waves=WAVES, end=END):
@@ -265,20 +247,15 @@ def deck(header, netlist, order, waves=WAVES, end=END):
 
 def read_spice(path, waves=WAVES, end=END):
     """({sample: level}, [pulse starts in ns], (fall delay, fall slew) in seconds) from the deck's waveforms."""
+    source = str(path)
     try:
-        tables = read(path, COLUMNS)
+        table = read_one(path, COLUMNS)
+        level = supply(table, source)
+        times, values = table["time"], table["v(y)"]
+        levels = {name: state(value_at(times, values, time * 1e-9), level) for name, time in samples(waves, end)}
+        return levels, spice_pulses(table, source), fall_arc(table, source)
     except FigureError as error:
         raise ModelError(str(error)) from None
-    if len(tables) != 1:
-        raise ModelError(f"{path}: {len(tables)} runs, not one")
-    table, = tables
-    times = table["time"]
-    supply = max(table["v(vdd)"])
-    if supply <= 0:
-        raise ModelError(f"{path}: the supply is {supply:g} V")
-    levels = {name: level(value_at(times, table["v(y)"], time * 1e-9), supply) for name, time in samples(waves, end)}
-    pulses = spice_pulses(times, table["v(y)"], supply)
-    return levels, pulses, fall_arc(times, table["v(a_arc)"], table["v(y_arc)"], supply)
 
 
 def check_log(text, source):
@@ -311,7 +288,7 @@ def run(netlist, header, folder, model, lib):
     iverilog, vvp, ngspice = tool("iverilog"), tool("vvp"), tool("ngspice")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    names = ("pulse_model_tb.v", "pulse_model_tb.vvp", "icarus.log", "pulse_model.sp", "pulse_model.log", DATA,
+    names = ("pulse_model_tb.v", "pulse_model_tb.vvp", "iverilog.log", "vvp.log", "pulse_model.sp", "pulse_model.log", DATA,
              REPORT)
     for stale in names:
         (folder / stale).unlink(missing_ok=True)
@@ -323,9 +300,9 @@ def run(netlist, header, folder, model, lib):
 
     write_atomic(folder / "pulse_model_tb.v", testbench())
     simulate(iverilog, ["-gspecify", "-o", "pulse_model_tb.vvp", "pulse_model_tb.v", str(Path(model).resolve())],
-             folder, folder / "icarus.log", "iverilog")
-    output = simulate(vvp, ["-n", "pulse_model_tb.vvp"], folder, folder / "icarus.log", "vvp")
-    model_side = read_icarus(output, f"{folder / 'icarus.log'}")
+             folder, folder / "iverilog.log", "iverilog")
+    output = simulate(vvp, ["-n", "pulse_model_tb.vvp"], folder, folder / "vvp.log", "vvp")
+    model_side = read_icarus(output, str(folder / "vvp.log"))
 
     write_atomic(folder / "pulse_model.sp", deck(Path(header).resolve(), Path(netlist).resolve(), order))
     log = folder / "pulse_model.log"
@@ -349,10 +326,7 @@ def run(netlist, header, folder, model, lib):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m afkeep.studies.pulsemodel")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="default: $SIGNOFF_NETLIST")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="default: $SIGNOFF_HEADER")
-    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/pulse_model"),
-                        help="run folder (default: $SIGNOFF_DIR)")
+    command_arguments(parser, "build/pulse_model")
     parser.add_argument("--verilog", default="verilog/afkeep.v")
     corner = os.environ.get("SIGNOFF_CORNER")
     parser.add_argument("--lib", default=f"lib/afkeep_{corner}.lib" if corner else None,

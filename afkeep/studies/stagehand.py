@@ -23,7 +23,6 @@ $SIGNOFF_NETLIST, $SIGNOFF_HEADER and $SIGNOFF_DIR.
 
 import argparse
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -31,6 +30,7 @@ import sys
 from pathlib import Path
 
 from ..files import write_atomic
+from . import command_arguments
 
 CELL = "afkeep_and2dr_1"
 PORTS = ("A", "A_N", "B", "B_N", "Y", "Y_N", "VDD", "VSS")
@@ -334,10 +334,7 @@ def run(netlist, header, folder, bench=BENCH, stage=STAGE, ngspice="ngspice"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m afkeep.studies.stagehand")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="default: $SIGNOFF_NETLIST")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="default: $SIGNOFF_HEADER")
-    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/stage_hand"),
-                        help="run folder (default: $SIGNOFF_DIR)")
+    command_arguments(parser, "build/stage_hand")
     parser.add_argument("--bench", default=BENCH, help="the chain deck whose stage is worked out")
     parser.add_argument("--stage", default=STAGE)
     parser.add_argument("--ngspice", default="ngspice")

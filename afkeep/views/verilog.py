@@ -1,5 +1,7 @@
 """Verilog models of the cells' functions, with specify delays from the typical Liberty."""
 
+import re
+
 # the grid point of the tt Liberty whose delays the specify blocks carry (ns, pF)
 SPECIFY_SLEW = 0.15
 SPECIFY_LOAD = 0.01
@@ -16,7 +18,7 @@ def module(cell, delays=()):
     lines = ["`celldefine", f"module {cell.name} ({', '.join(ports)});"]
     lines += [f"  output {name};" for name in cell.outputs]
     lines += [f"  input {name};" for name in cell.inputs]
-    if getattr(cell, "width", 0):
+    if cell.width:
         lines += one_shot(cell, delays)
     else:
         lines += [f"  assign {name} = {expression};" for name, expression in cell.outputs.items()]
@@ -46,9 +48,10 @@ def one_shot(cell, delays):
     rise = max(rises, default=0.0)
     width = cell.width * 1e9
     end = f"{name}_END"
+    unread = [pin for pin in cell.inputs if not re.search(rf"\b{pin}\b", expression)]
     return [f"  // one pulse on {name} for each rise of {expression}: {end} follows it up after the rise delay and the",
-            f"  // width at VPW = VDD, tt ({rise:.4f} + {width:.4f} ns), and down at once, so {name} falls when {end}",
-            f"  // rises or, if that comes first, when {expression} falls; the bias VPW is not read",
+            f"  // width ({rise:.4f} + {width:.4f} ns) and down at once, so {name} falls when {end} rises or, if that",
+            f"  // comes first, when {expression} falls" + (f"; {', '.join(unread)} not read" if unread else ""),
             f"  wire {end};",
             f"  assign #({rise + width:.4f}, 0) {end} = {expression};",
             f"  assign {name} = ({expression}) & ~{end};"]
