@@ -331,9 +331,11 @@ input at the cell's pin to the 50 % crossing of the output that fires (Y in the 
 (1,1), Y_N otherwise). The spread of an output is its longest delay less its shortest
 over the waves in which it fires. The specification gives no limit for these delays,
 so their rows print them without judging. A wave fires only while its input pulses
-overlap, so the lateness that a cell tolerates shrinks with the pulse width. The
-bench runs at tt and ss. At ff, 1.32 V, -40 C, with A late by 100 ps at its source
-in the code (0,1), the cell fired neither output. The row ``arrival_quiet`` holds the output
+overlap, so the lateness that a cell tolerates shrinks with the pulse width, and the
+pulses are narrowest at ff. The bench runs at tt and ss only. Its stimulus at ff,
+1.32 V, -40 C (``signoff sim`` of the bench in a configuration with that corner, on
+commit 54ac618) still fired Y_N with A late by 100 ps at its source in the code
+(0,1), 105.6 ps after the later input; no lateness beyond 100 ps was run there. The row ``arrival_quiet`` holds the output
 that must stay low to at most 10 % of VDD.
 
 .. list-table:: Arrival bench of ``afkeep_and2dr_1`` (``runs/arrival.md``)
