@@ -335,8 +335,17 @@ overlap, so the lateness that a cell tolerates shrinks with the pulse width, and
 pulses are narrowest at ff. The bench runs at tt and ss only. Its stimulus at ff,
 1.32 V, -40 C (``signoff sim`` of the bench in a configuration with that corner, on
 commit 54ac618) still fired Y_N with A late by 100 ps at its source in the code
-(0,1), 105.6 ps after the later input; no lateness beyond 100 ps was run there. The row ``arrival_quiet`` holds the output
-that must stay low to at most 10 % of VDD.
+(0,1), 105.6 ps after the later input; no lateness beyond 100 ps was run there.
+Those sources are shaped from 300 ps pulses and are wider than the pulses of
+afkeep_pulse_1 at VPW = VDD. With each rail launched by afkeep_pulse_1 at VPW = VDD
+through one afkeep_and2dr_1, A late by 100 ps in the code (0,1) at ff, 1.32 V, -40 C
+fired neither output, so at ff the inputs of a cell must arrive closer together than
+that. In that run (``signoff sim`` of a deck with this launch and the loads of
+``arrival``, in a configuration with the ff corner, on commit 8f743aa) the input
+pulses of the code (0,1) were 166 to 175 ps wide at the cell's pins at VDD/2. Y_N
+rose to 1.23 V with A late by 80 ps and only to 0.28 V with A late by 100 ps, while
+Y stayed within 6 mV of VSS. The row ``arrival_quiet`` holds the output that must
+stay low to at most 10 % of VDD.
 
 .. list-table:: Arrival bench of ``afkeep_and2dr_1`` (``runs/arrival.md``)
    :header-rows: 1
