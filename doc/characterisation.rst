@@ -340,7 +340,7 @@ Those sources are shaped from 300 ps pulses and are wider than the pulses of
 afkeep_pulse_1 at VPW = VDD. With each rail launched by afkeep_pulse_1 at VPW = VDD
 through one afkeep_and2dr_1, A late by 100 ps in the code (0,1) at ff, 1.32 V, -40 C
 fired neither output, so at ff the inputs of a cell must arrive closer together than
-that. In that run (``signoff sim`` of a deck with this launch and the loads of
+that. In the run of that launch (``signoff sim`` of a deck with the loads of
 ``arrival``, in a configuration with the ff corner, on commit 8f743aa) the input
 pulses of the code (0,1) were 166 to 175 ps wide at the cell's pins at VDD/2. Y_N
 rose to 1.23 V with A late by 80 ps and only to 0.28 V with A late by 100 ps, while
